@@ -18,9 +18,4 @@ XMIN enable_n disable vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p 
 XMPG gate enable_n vin vin sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; keeps the gate with a 0.3 V/us VIN ramp
 XMPM mir enable_n vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; cuts the mirror and the copy
 
-* ESTIMATED WIRE LOADS
-Cgate gate vss 20f
-Cmir mir vss 10f
-Ctail tail vss 5f
-Cenable enable_n vss 2f
 .ends fs_ota

@@ -1,7 +1,6 @@
-.subckt fs_trte vin vss vout gate copy trte_in nbias pbias disable
+.subckt fs_trte vin vss vout gate trte_in nbias pbias disable
 
 * INPUT MIRROR
-Rwire copy trte_in 5    ; wiring estimate, which keeps copy and trte_in distinct ports
 XMI0 trte_in trte_in vss vss sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; long, strong inversion at 1 uA against DIBL
 XMI1 hi trte_in vss vss sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; 1:1 to the pull-up comparator
 XMI2 lo trte_in vss vss sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; 1:1 to the low comparator
@@ -57,11 +56,5 @@ XMHM mng disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68
 * about a quarter of it into VOUT through the 30 pF of fs_comp.
 XMOD vout disable vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    ; sinks that coupling current at VIN 0.8 V
 
-* ESTIMATED WIRE LOADS
-Chi hi vss 5f
-Chs hs vss 5f
-Clo lo vss 5f
-Cmng mng vss 5f
-Ctrte trte_in vss 5f
 
 .ends fs_trte

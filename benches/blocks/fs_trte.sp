@@ -28,11 +28,11 @@ Vgate vsup gate_src 0.6
 Vgm gate_src gate 0
 Vout vout_src 0 1.2
 Vmn vout_src vout 0
-Cfft vout trte_in 0.5p
+Cfft vout copy 0.5p
 Vdisable disable_src 0 0
 Rdisable disable_src disable 1k
 
-XDUT vin 0 vout gate copy trte_in nbias pbias disable fs_trte
+XDUT vin 0 vout gate copy nbias pbias disable fs_trte
 
 .save v(vsup) v(xdut.hi) v(xdut.hs) v(xdut.lo) i(vvin) i(vcopy) i(vgm) i(vmn)
 .control
