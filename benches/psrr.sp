@@ -1,4 +1,4 @@
-funnel-sink supply rejection at low frequency
+funnel-sink supply rejection from 10 Hz to 1 MHz
 .include cells/funnel_sink.spice
 
 * SUPPLY AND REFERENCES
@@ -25,8 +25,22 @@ if abs(vout_op - 1.2) gt 0.1
   echo "error: VOUT is $&vout_op V at the operating point, not regulated"
   quit 1
 end
-ac dec 5 10 100
-let rejection = -db(v(vout)[0])
-echo "psrr_db = $&rejection"
+ac dec 10 10 10meg
+meas ac gain_dc find vdb(vout) at=10
+meas ac gain_1k find vdb(vout) at=1k
+meas ac gain_10k find vdb(vout) at=10k
+meas ac gain_100k find vdb(vout) at=100k
+meas ac gain_1meg find vdb(vout) at=1meg
+let psrr_db = -gain_dc
+let psrr_1k_db = -gain_1k
+let psrr_10k_db = -gain_10k
+let psrr_100k_db = -gain_100k
+let psrr_1meg_db = -gain_1meg
+echo "psrr_db = $&psrr_db"
+echo "psrr_1k_db = $&psrr_1k_db"
+echo "psrr_10k_db = $&psrr_10k_db"
+echo "psrr_100k_db = $&psrr_100k_db"
+echo "psrr_1meg_db = $&psrr_1meg_db"
+write psrr.raw vdb(vout)
 .endc
 .end

@@ -18,13 +18,13 @@ Xdut vin 0 vout vref ibias en funnel_sink
 * LOAD
 * The light load ramps in after start-up, because a current source on an unpowered output would pull it below ground.
 Vload vout load 0
-Iload load 0 pwl(0 0 10u 0 11u 10u 40u 10u 41u 10m 61u 10m 62u 10u)
+Iload load 0 pwl(0 0 10u 0 11u 10u 80u 10u 81u 10m 101u 10m 102u 10u)
 
 .save v(vout) i(vload) v(xdut.gate) v(xdut.trte_in) v(xdut.xtrte.hi) v(xdut.xtrte.lo)
 .save @n.xdut.xtrte.xmn.nsg13_hv_nmos[ide] @n.xdut.xtrte.xmn.nsg13_hv_nmos[idb]
 
 .control
-tran 10n 90u 0 10n
+tran 10n 130u 0 10n
 write step.raw
 .endc
 .end

@@ -15,7 +15,8 @@ Ren vin en 1k
 
 * REGULATOR WITH THE PASS DEVICE OFF
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xota vin 0 vref vfb nbias disable gate trte_in fs_ota
+Xsoft vref 0 disable vref_soft fs_softstart
+Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 vout gate trte_in nbias pbias disable fs_trte
 Xcomp vout gate trte_in 0 fs_comp
 Xpass vin vin vout fs_pass

@@ -19,6 +19,17 @@ XMPHU hi hi vin vin sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMUS pullup pbias vin vin sg13_hv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u    ; 20 uA limit, short so that its charge kick on pbias stays small
 XMUW gate hi pullup vin sg13_hv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; W/L 200, 400 times the excess diode
 
+* VIN EDGE BOOST
+* A VIN rise of 1.5 V in 1 us must lift the gate against the 30 pF of fs_comp, which
+* takes about 45 uA. The edge diode charges XCE with C dVIN/dt, and XMUE adds 16 times
+* that current to the pull-up limit while VIN rises. At rest it adds 1.6 uA of limit
+* only, so a load release still sees about 20 uA and the gate is not carried past its
+* light-load level.
+XMED edge edge vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; edge diode
+XMEB edge nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; one nbias unit keeps the diode awake
+XCE edge vss cap_cmim w=36u l=36u    ; 1.9 pF, 2.9 uA at 1.5 V/us
+XMUE pullup edge vin vin sg13_hv_pmos w=16u l=1u ng=4 as=4.28p ad=3.12p ps=26.16u pd=17.56u    ; 16 edge diodes, 48 uA at 1.5 V/us
+
 * SINK DRIVE
 * A separate comparator with a diode load drives MN, so the TRTE loop has one slow node
 * (vout) and MN's current is a mirror of the excess copy, bounded by I_on whatever VIN is.
@@ -32,12 +43,14 @@ XMK mng nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMN vout mng vss vss sg13_hv_nmos w=40u l=1u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u    ; 40 fingers of MD, about 220 uA at most, L 1u for leakage
 
 * GATE PULL-DOWN
-* The 20 uA sink is split in two halves, one switched at its drain and one at its source.
+* The 60 uA sink is split in two halves, one switched at its drain and one at its source.
 * Their charge kicks on nbias have opposite sign and cancel to a few mV at VIN 1.8 V.
-XMLWA gate lo pulldowna vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; rated length, drain switch
-XMLSA pulldowna nbias vss vss sg13_hv_nmos w=110u l=2u ng=11 as=22.4p ad=22.4p ps=124.48u pd=124.48u    ; 10 uA, W/L of 110 nbias units since wide fingers lose 8%
-XMLSB gate nbias pulldownb vss sg13_hv_nmos w=110u l=2u ng=11 as=22.4p ad=22.4p ps=124.48u pd=124.48u    ; 10 uA, as XMLSA
-XMLWB pulldownb lo vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; rated length, wide so that its drop barely degenerates XMLSB
+* A VIN fall of 1.5 V in 1 us needs about 45 uA to take the gate down with VIN, and a
+* 20 uA sink let VOUT fall 0.7 V.
+XMLWA gate lo pulldowna vss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    ; rated length, drain switch
+XMLSA pulldowna nbias vss vss sg13_hv_nmos w=330u l=2u ng=33 as=65.8p ad=65.8p ps=352.6u pd=352.6u    ; 30 uA, W/L of 330 nbias units since wide fingers lose 8%
+XMLSB gate nbias pulldownb vss sg13_hv_nmos w=330u l=2u ng=33 as=65.8p ad=65.8p ps=352.6u pd=352.6u    ; 30 uA, as XMLSA
+XMLWB pulldownb lo vss vss sg13_hv_nmos w=12u l=0.6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u    ; rated length, wide so that its drop barely degenerates XMLSB
 
 * BIAS DECOUPLING
 XCP pbias vin cap_cmim w=36u l=36u    ; 1.9 pF, holds the kicks on pbias under 10 mV

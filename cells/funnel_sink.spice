@@ -1,6 +1,7 @@
 .subckt funnel_sink vin vss vout vref ibias en
 Xbias vin vss ibias en enable disable nbias pbias fs_bias
-Xota vin vss vref vfb nbias disable gate trte_in fs_ota
+Xsoft vref vss disable vref_soft fs_softstart
+Xota vin vss vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin vss vout gate trte_in nbias pbias disable fs_trte
 Xcomp vout gate trte_in vss fs_comp
 Xpass vin gate vout fs_pass

@@ -105,3 +105,44 @@ too small' a few tens of nanoseconds after en rose.
 
 Fix: the configuration's simulator options add chgtol=1e-16. Every static run now
 completes at every corner.
+
+VOUT followed a VIN step
+------------------------
+
+A VIN step from 1.8 to 3.3 V in 1 us at 1 mA lifted VOUT by 641 mV at tt, and the step
+back dropped it by 717 mV (``signoff sim signoff/funnel_sink.toml line --corner tt``).
+Above the loop's crossover the pass gate is held by the 30 pF of fs_comp to VOUT and
+only by the pass device's own gate capacitance to VIN, so VSG moves with VIN. Moving the
+gate with VIN at 1.5 V/us takes about 45 uA, and each window source gave 20 uA.
+
+Fix: the gate pull-down is 60 uA, and a VIN edge boost adds up to about 48 uA to the
+pull-up limit while VIN rises. The line step now gives 236 mV up and 252 mV down at tt.
+
+Stronger pull-up carried the gate past its light-load level
+-----------------------------------------------------------
+
+The first repair raised the pull-up limit to 60 and 80 uA at all times. On a load release
+the pull-up then took the gate 0.25 V past its light-load level, VOUT sagged to 1.1 V,
+the low side fired and the output rang. Release recovery rose from 1.3 us to 3.9 us with
+60 uA and to 7.3 us with 80 uA of pull-up (tt, VIN 1.8 V).
+
+Fix: the pull-up keeps its 20 uA limit at rest, and only the VIN edge boost raises it.
+A 60 uA pull-down alone left release recovery at 1.2 us.
+
+VOUT overshot at start-up
+-------------------------
+
+With the reference present before enable, the low side saw no copy current at start-up
+and pulled the gate down until VOUT had passed its target. VOUT peaked at 1.38 V at tt,
+VIN 3.3 V and 1 mA, above the 1.236 V edge of the band.
+
+Fix: fs_softstart filters the reference into the OTA through 2 MOhm and 1.5 pF and holds
+the filter empty while disabled, so VOUT approaches 1.2 V from below with a time constant
+of about 3 us. A first filter of 6 us left the OTA's input pair below its input range
+for 17 us at ss_cold, the window then cycled between its two sides, and VOUT had not
+settled to 1 mV when the step bench's up-step came at 40 us.
+
+With 3 us the OTA still sits below its input range for the first few microseconds at
+ss_cold, so VOUT jumps to about 1.12 V when the bias arrives and then follows the filter
+from below. The step and line benches start their steps at 80 and 100 us, after the
+slowest start-up has settled to 1 mV.

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .dropout import dropout_mv
+from .line import line_figures
 from .loop import margins, read_loop_gain
 from .rawfile import MeasureError, Raw
 from .static import static_figures, tied_figures
@@ -30,6 +31,11 @@ def step(arguments):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{raw.path}: time runs backwards")
     return step_figures(time, raw.vector(arguments.vout), raw.vector(arguments.load))
+
+
+def line(arguments):
+    raw = Raw(signoff_path(arguments.raw, "line.raw"))
+    return line_figures(raw.vector("time"), raw.vector(arguments.vin), raw.vector(arguments.vout)), []
 
 
 def dropout(arguments):
@@ -73,6 +79,12 @@ def parser():
     command.add_argument("--vout", default="v(vout)", help="output voltage vector")
     command.add_argument("--load", default="i(vload)", help="load current vector, positive out of vout")
     command.set_defaults(run=step)
+
+    command = subcommands.add_parser("line", help="excursion and recovery of VOUT after VIN steps")
+    command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/line.raw)")
+    command.add_argument("--vin", default="v(vin)", help="input voltage vector")
+    command.add_argument("--vout", default="v(vout)", help="output voltage vector")
+    command.set_defaults(run=line)
 
     command = subcommands.add_parser("dropout", help="dropout voltage from a DC sweep of VIN")
     command.add_argument("raw", nargs="?", help="DC sweep raw file (default $SIGNOFF_DIR/dropout.raw)")

@@ -41,11 +41,13 @@ def static_figures(t, vout, enable, supply, load, sink):
     start = t[-1] - AVERAGE
     if start <= t[0]:
         raise MeasureError(f"the record is shorter than {AVERAGE * 1e6:.0f} us")
+    enabled = t >= rising_edge(t, enable, "en")
     return {
         "vout": mean_over(t, vout, start, t[-1]),
         "ignd_ua": (mean_over(t, supply, start, t[-1]) - mean_over(t, load, start, t[-1])) * 1e6,
         "imn_na": np.abs(window(t, sink, start, t[-1])[1]).max() * 1e9,
         "startup_us": startup(t, vout, rising_edge(t, enable, "en")) * 1e6,
+        "vout_peak": vout[enabled].max(),
     }
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 from netlist import logical_lines
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-LEAF_CELLS = {"fs_bias", "fs_ota", "fs_trte", "fs_comp", "fs_pass", "fs_divider", "fs_cout"}
+LEAF_CELLS = {"fs_bias", "fs_softstart", "fs_ota", "fs_trte", "fs_comp", "fs_pass", "fs_divider", "fs_cout"}
 
 
 def instances(text):

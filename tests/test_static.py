@@ -125,3 +125,20 @@ def test_missing_sink_vector_fails(tmp_path):
     assert code != 0
     assert printed == {}
     assert "no vector" in diagnostics
+
+
+# START-UP PEAK
+
+
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_startup_peak_either_order(tmp_path, first_larger):
+    bumps = {"bump1": 0.3, "bump2": 0.1} if first_larger else {"bump1": 0.1, "bump2": 0.3}
+    deck = simulate("static.sp", tmp_path, ["static.raw"], tbump1=150e-6, tbump2=170e-6, **bumps)
+    figures = static(tmp_path)
+    assert figures["vout_peak"] == pytest.approx(deck["vfinal"] + 0.3, abs=2e-3)
+
+
+def test_peak_before_enable_is_not_counted(tmp_path):
+    deck = simulate("static.sp", tmp_path, ["static.raw"], tbump1=2e-6, bump1=2.0)
+    figures = static(tmp_path)
+    assert figures["vout_peak"] == pytest.approx(deck["vfinal"], abs=2e-3)

@@ -6,7 +6,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from spicelib import RawRead
 
-WINDOW_US = (35, 90)
+WINDOW_US = (75, 130)
 MN_DRAIN = ["@n.xdut.xtrte.xmn.nsg13_hv_nmos[ide]", "@n.xdut.xtrte.xmn.nsg13_hv_nmos[idb]"]
 
 
