@@ -12,10 +12,21 @@ Cbias ibias 0 0.5p
 Ren 0 en 1k
 
 * REGULATOR, NO LOAD
-Xdut vin 0 vout vref ibias en funnel_sink
+* The leaf blocks are wired as in cells/funnel_sink.spice, with a 0 V source in fs_trte's
+* vout pin, which carries MN's drain alone, because an extracted fs_trte keeps no device
+* names to probe.
+Xbias vin 0 ibias en enable disable nbias pbias fs_bias
+Xsoft vref 0 disable vref_soft vout fs_softstart
+Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
+Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
+Vmn vout sink 0
+Xcomp vout gate trte_in 0 fs_comp
+Xpass vin gate vout fs_pass
+Xdiv vout vfb 0 fs_divider
+Xcout vout 0 fs_cout
 
-.save v(vin) v(vout) i(vin) v(xdut.gate) v(xdut.trte_in) v(xdut.xtrte.hi) v(xdut.xtrte.hs) v(xdut.xtrte.lo) v(xdut.xtrte.mng)
-.save @n.xdut.xtrte.xmn.nsg13_hv_nmos[ide] @n.xdut.xtrte.xmn.nsg13_hv_nmos[idb]
+.save v(vin) v(vout) i(vin) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.hs) v(xtrte.lo) v(xtrte.mng)
+.save i(vmn)
 
 .control
 tran 100n 100u
@@ -24,16 +35,16 @@ let last = length(time) - 1
 let first = last - 500
 let supply = -i(vin)
 let ivin = mean(supply[first,last]) * 1e9
-let sink = @n.xdut.xtrte.xmn.nsg13_hv_nmos[ide] + @n.xdut.xtrte.xmn.nsg13_hv_nmos[idb]
+let sink = i(vmn)
 let imn = vecmax(abs(sink[first,last])) * 1e9
 
 * HELD NODES
-let gate_gap = vecmax(abs(v(vin)[first,last] - v(xdut.gate)[first,last]))
-let hi_gap = vecmax(abs(v(vin)[first,last] - v(xdut.xtrte.hi)[first,last]))
-let hs_gap = vecmax(abs(v(vin)[first,last] - v(xdut.xtrte.hs)[first,last]))
-let lo_gap = vecmax(abs(v(xdut.xtrte.lo)[first,last]))
-let in_gap = vecmax(abs(v(xdut.trte_in)[first,last]))
-let mng_gap = vecmax(abs(v(xdut.xtrte.mng)[first,last]))
+let gate_gap = vecmax(abs(v(vin)[first,last] - v(gate)[first,last]))
+let hi_gap = vecmax(abs(v(vin)[first,last] - v(xtrte.hi)[first,last]))
+let hs_gap = vecmax(abs(v(vin)[first,last] - v(xtrte.hs)[first,last]))
+let lo_gap = vecmax(abs(v(xtrte.lo)[first,last]))
+let in_gap = vecmax(abs(v(trte_in)[first,last]))
+let mng_gap = vecmax(abs(v(xtrte.mng)[first,last]))
 let worst = vecmax(vecmax(vecmax(gate_gap, vecmax(hi_gap, hs_gap)), vecmax(lo_gap, in_gap)), mng_gap) * 1e3
 let vout_end = v(vout)[last] * 1e3
 

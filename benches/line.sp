@@ -1,8 +1,8 @@
-funnel-sink line step, VIN 1.8 V to 3.3 V and back with 1 us edges at 1 mA
+funnel-sink line steps, VIN 1.8 V to 3.3 V and back with 1 us edges at 1 mA, then up again after 10 us
 .include cells/funnel_sink.spice
 
 * SUPPLY AND REFERENCES
-Vin vin 0 pwl(0 1.8 100u 1.8 101u 3.3 160u 3.3 161u 1.8)
+Vin vin 0 pwl(0 1.8 100u 1.8 101u 3.3 160u 3.3 161u 1.8 171u 1.8 172u 3.3)
 Vref vref_source 0 1.0
 Rref vref_source vref 10k
 Cref vref 0 1p
@@ -22,7 +22,7 @@ Rload load 0 1.2k
 .save v(vin) v(vout) v(xdut.gate)
 
 .control
-tran 10n 220u 0 10n
+tran 10n 230u 0 10n
 write line.raw
 .endc
 .end

@@ -13,14 +13,25 @@ Ven en_source 0 pwl(0 0 5u 0 5.1u {vdd})
 Ren en_source en 1k
 
 * REGULATOR
-Xdut vin 0 vout vref ibias en funnel_sink
+* The leaf blocks are wired as in cells/funnel_sink.spice, with a 0 V source in fs_trte's
+* vout pin, which carries MN's drain alone, because an extracted fs_trte keeps no device
+* names to probe.
+Xbias vin 0 ibias en enable disable nbias pbias fs_bias
+Xsoft vref 0 disable vref_soft vout fs_softstart
+Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
+Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
+Vmn vout sink 0
+Xcomp vout gate trte_in 0 fs_comp
+Xpass vin gate vout fs_pass
+Xdiv vout vfb 0 fs_divider
+Xcout vout 0 fs_cout
 
 * LOAD
 Vload vout load 0
 Rload load 0 {1.2/iload}
 
 .save v(vout) v(en) i(vin) i(vload)
-.save @n.xdut.xtrte.xmn.nsg13_hv_nmos[ide] @n.xdut.xtrte.xmn.nsg13_hv_nmos[idb]
+.save i(vmn)
 
 .control
 tran 100n 300u

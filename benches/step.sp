@@ -13,15 +13,26 @@ Ven en_source 0 pwl(0 0 1u 0 1.1u {vdd})
 Ren en_source en 1k
 
 * REGULATOR
-Xdut vin 0 vout vref ibias en funnel_sink
+* The leaf blocks are wired as in cells/funnel_sink.spice, with a 0 V source in fs_trte's
+* vout pin, which carries MN's drain alone, because an extracted fs_trte keeps no device
+* names to probe.
+Xbias vin 0 ibias en enable disable nbias pbias fs_bias
+Xsoft vref 0 disable vref_soft vout fs_softstart
+Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
+Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
+Vmn vout sink 0
+Xcomp vout gate trte_in 0 fs_comp
+Xpass vin gate vout fs_pass
+Xdiv vout vfb 0 fs_divider
+Xcout vout 0 fs_cout
 
 * LOAD
 * The light load ramps in after start-up, because a current source on an unpowered output would pull it below ground.
 Vload vout load 0
 Iload load 0 pwl(0 0 10u 0 11u 10u 80u 10u 81u 10m 101u 10m 102u 10u)
 
-.save v(vout) i(vload) v(xdut.gate) v(xdut.trte_in) v(xdut.xtrte.hi) v(xdut.xtrte.lo)
-.save @n.xdut.xtrte.xmn.nsg13_hv_nmos[ide] @n.xdut.xtrte.xmn.nsg13_hv_nmos[idb]
+.save v(vout) i(vload) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.lo)
+.save i(vmn)
 
 .control
 tran 10n 130u 0 10n

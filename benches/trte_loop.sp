@@ -15,9 +15,10 @@ Ren vin en 1k
 
 * REGULATOR WITH THE PASS DEVICE OFF
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xsoft vref 0 disable vref_soft fs_softstart
+Xsoft vref 0 disable vref_soft vout fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
-Xtrte vin 0 vout gate trte_in nbias pbias disable fs_trte
+Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
+Vmn vout sink 0
 Xcomp vout gate trte_in 0 fs_comp
 Xpass vin vin vout fs_pass
 Xdiv x vfb 0 fs_divider
@@ -31,7 +32,7 @@ iprobe 0 x dc 0 ac 0
 .control
 op
 let vout_op = v(vout)
-let sink_op = (@n.xtrte.xmn.nsg13_hv_nmos[ide] + @n.xtrte.xmn.nsg13_hv_nmos[idb]) * 1e6
+let sink_op = i(vmn) * 1e6
 echo "vout_op = $&vout_op"
 echo "imn_op_ua = $&sink_op"
 ac dec 50 10 1g

@@ -16,19 +16,27 @@ XMT3 hs pbias vin vin sg13_hv_pmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.44u p
 * gate, up to the 20 uA of XMUS. A proportional pull-up lets go as VOUT returns, so the
 * gate is not carried past its light-load level the way a switched source carries it.
 XMPHU hi hi vin vin sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; excess diode, W/L 0.5
-XMUS pullup pbias vin vin sg13_hv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u    ; 20 uA limit, short so that its charge kick on pbias stays small
+XMUS pullup pbias vin vin sg13_hv_pmos w=28u l=1u ng=7 as=6.44p ad=5.32p ps=38.4u pd=30.4u    ; 20 uA limit, short so that its charge kick on pbias stays small
 XMUW gate hi pullup vin sg13_hv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; W/L 200, 400 times the excess diode
 
 * VIN EDGE BOOST
-* A VIN rise of 1.5 V in 1 us must lift the gate against the 30 pF of fs_comp, which
-* takes about 45 uA. The edge diode charges XCE with C dVIN/dt, and XMUE adds 16 times
-* that current to the pull-up limit while VIN rises. At rest it adds 1.6 uA of limit
-* only, so a load release still sees about 20 uA and the gate is not carried past its
-* light-load level.
+* A VIN step of 1.5 V in 1 us must move the gate against the 30 pF of fs_comp, which
+* takes about 45 uA either way. XCE holds the edge node while VIN moves. On a rise the
+* edge diode charges it with C dVIN/dt and XMUE adds 16 times that current to the
+* pull-up limit. On a fall pbias drops with VIN, XMF discharges the node into the fall
+* diode and XMLF sinks 16 times that current from the gate. At rest XMF sits 0.2 V below
+* its threshold and XMUE adds 1.6 uA of limit only, so load steps see the 20 uA sources.
 XMED edge edge vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; edge diode
 XMEB edge nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; one nbias unit keeps the diode awake
 XCE edge vss cap_cmim w=36u l=36u    ; 1.9 pF, 2.9 uA at 1.5 V/us
 XMUE pullup edge vin vin sg13_hv_pmos w=16u l=1u ng=4 as=4.28p ad=3.12p ps=26.16u pd=17.56u    ; 16 edge diodes, 48 uA at 1.5 V/us
+XMA rail rail vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; copy of the edge diode, rail sits where edge rests
+XMR fallref fallref rail vin sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; sets XMF's gate one diode below rail
+XMRB fallref nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; one nbias unit for the stack
+XMF fall fallref edge vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half of XMR, 50 nA at rest
+XMFK fall nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; one nbias unit takes XMF's rest current
+XMFD fall fall vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fall diode
+XMLF gate fall vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.28p ad=3.12p ps=26.16u pd=17.56u    ; 16 fall diodes
 
 * SINK DRIVE
 * A separate comparator with a diode load drives MN, so the TRTE loop has one slow node
@@ -43,14 +51,12 @@ XMK mng nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMN vout mng vss vss sg13_hv_nmos w=40u l=1u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u    ; 40 fingers of MD, about 220 uA at most, L 1u for leakage
 
 * GATE PULL-DOWN
-* The 60 uA sink is split in two halves, one switched at its drain and one at its source.
+* The 20 uA sink is split in two halves, one switched at its drain and one at its source.
 * Their charge kicks on nbias have opposite sign and cancel to a few mV at VIN 1.8 V.
-* A VIN fall of 1.5 V in 1 us needs about 45 uA to take the gate down with VIN, and a
-* 20 uA sink let VOUT fall 0.7 V.
-XMLWA gate lo pulldowna vss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    ; rated length, drain switch
-XMLSA pulldowna nbias vss vss sg13_hv_nmos w=330u l=2u ng=33 as=65.8p ad=65.8p ps=352.6u pd=352.6u    ; 30 uA, W/L of 330 nbias units since wide fingers lose 8%
-XMLSB gate nbias pulldownb vss sg13_hv_nmos w=330u l=2u ng=33 as=65.8p ad=65.8p ps=352.6u pd=352.6u    ; 30 uA, as XMLSA
-XMLWB pulldownb lo vss vss sg13_hv_nmos w=12u l=0.6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u    ; rated length, wide so that its drop barely degenerates XMLSB
+XMLWA gate lo pulldowna vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; rated length, drain switch
+XMLSA pulldowna nbias vss vss sg13_hv_nmos w=110u l=2u ng=11 as=22.4p ad=22.4p ps=124.48u pd=124.48u    ; 10 uA, W/L of 110 nbias units since wide fingers lose 8%
+XMLSB gate nbias pulldownb vss sg13_hv_nmos w=110u l=2u ng=11 as=22.4p ad=22.4p ps=124.48u pd=124.48u    ; 10 uA, as XMLSA
+XMLWB pulldownb lo vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; rated length, wide so that its drop barely degenerates XMLSB
 
 * BIAS DECOUPLING
 XCP pbias vin cap_cmim w=36u l=36u    ; 1.9 pF, holds the kicks on pbias under 10 mV
@@ -62,12 +68,7 @@ XMHH hi enable vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMHS hs enable vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; hs to vin
 XMHL lo disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; lo to vss, against the 0.5 uA threshold source
 XMHT trte_in disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; trte_in to vss
+XMHE edge enable vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; edge to vin
+XMHF fall disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fall to vss
 XMHM mng disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; mng to vss
-
-* OUTPUT DISCHARGE
-* While disabled VOUT is held at vss, because a VIN ramp lifts the gate and couples
-* about a quarter of it into VOUT through the 30 pF of fs_comp.
-XMOD vout disable vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    ; sinks that coupling current at VIN 0.8 V
-
-
 .ends fs_trte

@@ -7,6 +7,11 @@ of the plan added the cases S1 and S2. The table keeps each case, the fix taken 
 circuit, and the test or run that covers it. Where the covering run does not exist yet, the
 item stands in ``signoff/pending``.
 
+The whole circuit on transistors was reviewed again on benches of the reviewers' own at
+every corner. That review found the cases L1 to L3, and the repair of L1 and L2 added a
+block and a path, so it was read against the specification by one more reviewer who had
+no part in it (cases A1 onwards).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
@@ -108,3 +113,77 @@ item stands in ``signoff/pending``.
        VIN is. The step bench runs at VIN 1.6, 1.8 and 3.3 V at every corner.
      - ``sink_peak_bound`` at VIN 1.6 and 3.3 V, ``release_recovery_vin``, ``overshoot_vin`` and
        ``undershoot_vin``
+   * - L1
+     - Line step. VIN 1.8 to 3.3 V and back in 1 us at 1 mA moved VOUT by 570 to 800 mV. Above
+       the loop's crossover the pass gate is held by the 30 pF of fs_comp to VOUT, so VSG moves
+       with VIN, and the window's 20 uA sources moved the gate at 0.6 V/us against 1.5 V/us.
+     - serious
+     - A VIN edge boost in fs_trte. A node held by 1.9 pF to vss and biased by a diode carries
+       C dVIN/dt. On a rise the diode adds 16 times that current to the 20 uA pull-up limit, and
+       on a fall a comparator discharges the node into a diode that sinks 16 times its current
+       from the gate. Both are off at rest.
+     - ``line`` bench, ``line_rise``, ``line_fall``, ``line_rerise`` and their recoveries at
+       every corner; PSRR from 10 Hz to 1 MHz printed by ``psrr``
+   * - L2
+     - Start-up from enable at VIN 3.3 V and 1 mA. The low side sees no copy current, pulls the
+       gate until VOUT has passed 1.2 V and VOUT peaks at 1.25 to 1.38 V, above the band.
+     - serious
+     - fs_softstart filters the reference into the OTA (2 MOhm, 1.5 pF) and empties the filter
+       while disabled, so VOUT approaches its target from below.
+     - ``startup_peak`` on the static bench at the static rows' conditions (4 corners, both VIN,
+       3 loads, 16 seeds); ``startup`` for the longer start-up
+   * - L3
+     - A fresh machine. ``make step`` failed at once without numpy, spicelib and matplotlib, and
+       requirements.txt lacked matplotlib.
+     - serious
+     - The Makefile makes a virtual environment from requirements.txt (matplotlib added), puts
+       it first on PATH for the benches' post scripts, and every target depends on it.
+     - ``bash .ci/run`` on a clean clone with an empty HOME, which calls ``make check``
+   * - A1
+     - A first repair of L1 with a 60 uA pull-down at all times. At ss_cold, 10 uA, VIN 1.6 V and
+       one mismatch seed the two sides of the window fired each other and VOUT cycled between
+       1.11 and 1.34 V for the whole static run. The start-up peaked at 1.27 V at ff_hot, and one
+       seed took 7 us to recover from the release at tt.
+     - serious
+     - The pull-down is 20 uA at rest, and the falling half of the edge boost adds current only
+       while VIN falls.
+     - ``vout``, ``sink_off``, ``startup`` and ``startup_peak`` (16 seeds at every corner),
+       ``release_recovery_mismatch``
+   * - A2
+     - While disabled the edge node had only leakage paths, because its bias comes from nbias.
+       The first operating point failed in 17 of 96 static runs at ss_cold.
+     - serious
+     - Holds pull the edge node to vin and the fall node to vss while disabled.
+     - every static run at every corner, ``disabled_*`` rows
+   * - A3
+     - The line rows had no reason for a bench that sets VIN itself, so signoff refused to run
+       them over corners with different vdd.
+     - serious
+     - Each line row gives its reason, as the locked dropout row does.
+     - ``line_*`` rows in ``signoff run``
+   * - A4
+     - The 60 uA pull-down of A1 had three times wider switches on the low comparator node, which
+       rose more slowly, so the undershoot grew at every corner (317 mV at ss_hot).
+     - serious
+     - The switches are back to 2 and 4 um with the 20 uA sources.
+     - ``undershoot`` and ``undershoot_vin`` at every corner
+   * - A5
+     - A VIN fall left the edge node 0.75 V above VIN, discharged by 100 nA, so the boost was
+       missing for about 25 us and a rise 10 us after a dip overshot by 433 mV at tt.
+     - minor
+     - The fall comparator discharges the edge node while VIN falls.
+     - ``line_rerise`` and ``line_rerise_recovery`` (the line bench rises again 10 us after its
+       fall)
+   * - A6
+     - en tied to vin with the reference and bias present and VIN ramped slowly (0 to 3.3 V in
+       100 us at ff_hot): VOUT follows VIN up to 1.30 V, because the soft start is over before
+       VIN gives the loop headroom. The circuit before the soft start did the same.
+     - minor
+     - None yet. It stands in ``signoff/pending`` as ``vin_ramp_overshoot`` with its figure.
+     - none yet
+   * - A7
+     - Release recovery at ss_hot over mismatch: 2 of 16 seeds recover in just over 5 us (5.07 us
+       worst), one before the repair.
+     - minor
+     - None. The locked row at ss_hot has no samples, and the project's row over 16 seeds is at tt.
+     - ``release_recovery`` at ss_hot, ``release_recovery_mismatch`` at tt

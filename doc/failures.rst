@@ -115,19 +115,47 @@ Above the loop's crossover the pass gate is held by the 30 pF of fs_comp to VOUT
 only by the pass device's own gate capacitance to VIN, so VSG moves with VIN. Moving the
 gate with VIN at 1.5 V/us takes about 45 uA, and each window source gave 20 uA.
 
-Fix: the gate pull-down is 60 uA, and a VIN edge boost adds up to about 48 uA to the
-pull-up limit while VIN rises. The line step now gives 236 mV up and 252 mV down at tt.
+Fix: a VIN edge boost in fs_trte. A diode-biased node held by 1.9 pF of MIM to vss
+carries C dVIN/dt on a rise, which adds up to about 48 uA to the pull-up limit, and on a
+fall a comparator device discharges it into a diode that sinks 16 times that current from
+the gate. Both are off at rest. The line step now gives 238 mV up and 194 mV down at tt
+on the schematic.
 
-Stronger pull-up carried the gate past its light-load level
------------------------------------------------------------
+Stronger window sources at all times
+------------------------------------
 
-The first repair raised the pull-up limit to 60 and 80 uA at all times. On a load release
-the pull-up then took the gate 0.25 V past its light-load level, VOUT sagged to 1.1 V,
-the low side fired and the output rang. Release recovery rose from 1.3 us to 3.9 us with
-60 uA and to 7.3 us with 80 uA of pull-up (tt, VIN 1.8 V).
+The first repairs raised the window's sources permanently. A pull-up limit of 60 or 80 uA
+took the gate 0.25 V past its light-load level on a load release, VOUT sagged to 1.1 V,
+the low side fired and the output rang, so release recovery rose from 1.3 us to 3.9 and
+7.3 us (tt, VIN 1.8 V). A 60 uA pull-down passed the load step at the four corners, but
+it set the two sides of the window against each other. At ss_cold, 10 uA and one mismatch
+seed VOUT cycled between 1.11 and 1.34 V for the whole static run, the start-up peaked at
+1.27 V at ff_hot, and one seed took 7 us to recover from the release at tt. Its three
+times wider switches also loaded the low comparator node, which rose more slowly, so the
+undershoot grew at every corner.
 
-Fix: the pull-up keeps its 20 uA limit at rest, and only the VIN edge boost raises it.
-A 60 uA pull-down alone left release recovery at 1.2 us.
+Fix: both sources keep 20 uA at rest with their first switch sizes, and only the VIN edge
+boost adds current while VIN moves.
+
+Edge node floated while disabled
+--------------------------------
+
+The edge diode's bias comes from nbias, which is held at vss while disabled, so the edge
+node had only leakage paths to either rail. The first operating point then failed with
+'timestep too small' in 17 of 96 static runs at ss_cold, and at VIN 3.3 V on every run
+with fs_trte extracted.
+
+Fix: a hold pulls the edge node to vin and another the fall node to vss while disabled.
+
+Edge boost spent by a VIN fall
+------------------------------
+
+On a fall the edge node was left 0.75 V above VIN, held by its capacitor and discharged
+only by the 100 nA of its bias. The boost was then missing for about 25 us, and a rise
+10 us after a dip overshot by 433 mV at tt.
+
+Fix: the fall comparator discharges the node at C dVIN/dt. The line bench rises again
+10 us after its fall, and that rise is held to the same rows.
 
 VOUT overshot at start-up
 -------------------------

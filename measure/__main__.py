@@ -13,7 +13,7 @@ from .static import static_figures, tied_figures
 from .step import step_figures
 
 
-SINK = "@n.xdut.xtrte.xmn.nsg13_hv_nmos[ide],@n.xdut.xtrte.xmn.nsg13_hv_nmos[idb]"
+SINK = "i(vmn)"
 
 
 def signoff_path(argument, name):

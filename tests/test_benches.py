@@ -38,13 +38,6 @@ def test_loop_bench_wiring_matches_top_level():
     assert bench("loop.sp") == expected
 
 
-def test_trte_loop_bench_wiring_matches_top_level():
-    expected = top_level()
-    expected["fs_divider"][0] = "x"
-    expected["fs_pass"][1] = "vin"
-    assert bench("trte_loop.sp") == expected
-
-
 def test_a_rewired_cell_is_caught():
     text = (REPOSITORY / "benches" / "loop.sp").read_text()
     wrong = text.replace("Xcomp vout gate trte_in 0 fs_comp", "Xcomp vout gate copy 0 fs_comp")
@@ -52,3 +45,19 @@ def test_a_rewired_cell_is_caught():
     expected = top_level()
     expected["fs_divider"][0] = "x"
     assert instances(wrong) != expected
+
+
+def test_benches_with_the_sink_sense_match_top_level():
+    # These benches read MN's current in a 0 V source between vout and fs_trte's vout pin.
+    expected = top_level()
+    expected["fs_trte"][2] = "sink"
+    for name in ["static.sp", "step.sp", "disabled.sp"]:
+        assert bench(name) == expected, name
+
+
+def test_trte_loop_bench_wiring_matches_top_level_with_the_sense():
+    expected = top_level()
+    expected["fs_divider"][0] = "x"
+    expected["fs_pass"][1] = "vin"
+    expected["fs_trte"][2] = "sink"
+    assert bench("trte_loop.sp") == expected

@@ -32,6 +32,8 @@ def test_exponential_recovery_after_each_edge(tmp_path):
     assert figures["line_fall_mv"] == pytest.approx(deck["dip1"] * 1e3, rel=0.01)
     assert figures["line_rise_us"] == pytest.approx(recovery_us(deck["taurise"], deck["peak1"], deck["vout_high"]), rel=TOLERANCE)
     assert figures["line_fall_us"] == pytest.approx(recovery_us(deck["taufall"], deck["dip1"], deck["vout_low"]), rel=TOLERANCE)
+    assert figures["line_rerise_mv"] == pytest.approx(deck["repeak"] * 1e3, rel=0.01)
+    assert figures["line_rerise_us"] == pytest.approx(recovery_us(deck["taurerise"], deck["repeak"], deck["vout_high"]), rel=TOLERANCE)
 
 
 def test_doubled_tau_is_caught(tmp_path):
@@ -73,6 +75,22 @@ def test_swapped_polarity_is_caught(tmp_path):
 
 
 # DAMAGED INPUTS
+
+
+def test_missing_third_edge_fails(tmp_path):
+    # Without the rise after the dip VIN ends low, and the bench did not run its last case.
+    simulate("line.sp", tmp_path, ["line.raw"], trerise=95e-6)
+    code, printed, diagnostics = run_measure("line", signoff_dir=tmp_path)
+    assert code != 0
+    assert printed == {}
+    assert "rise, fall and rise again" in diagnostics
+
+
+def test_record_ending_unsettled_fails(tmp_path):
+    simulate("line.sp", tmp_path, ["line.raw"], taurerise=20e-6)
+    code, printed, diagnostics = run_measure("line", signoff_dir=tmp_path)
+    assert code != 0
+    assert printed == {}
 
 
 def test_unsettled_before_the_edge_fails(tmp_path):

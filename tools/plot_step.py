@@ -7,7 +7,6 @@ import numpy as np
 from spicelib import RawRead
 
 WINDOW_US = (75, 130)
-MN_DRAIN = ["@n.xdut.xtrte.xmn.nsg13_hv_nmos[ide]", "@n.xdut.xtrte.xmn.nsg13_hv_nmos[idb]"]
 
 
 def trace(raw, name):
@@ -21,8 +20,8 @@ def main(raw_path, png_path):
     raw = RawRead(raw_path, verbose=False)
     time = trace(raw, "time") * 1e6
     vout = trace(raw, "v(vout)")
-    gate = trace(raw, "v(xdut.gate)")
-    sink = (trace(raw, MN_DRAIN[0]) + trace(raw, MN_DRAIN[1])) * 1e6
+    gate = trace(raw, "v(gate)")
+    sink = trace(raw, "i(vmn)") * 1e6
     load = trace(raw, "i(vload)") * 1e3
 
     shown = time >= WINDOW_US[0]

@@ -4,18 +4,22 @@ fs_trte block bench
 Vsup vsup 0 {vdd}
 Vvin vsup vin 0
 
-* BIAS FIXTURE
-* The 0.5 uA mirror has a regulated cascode that holds its drain at nbias, so pbias is
-* exactly 5 nbias units at every VIN. The fixture carries no mismatch (mm_ok=0), so
-* that a mismatch run samples the cell alone.
-Ibias 0 nbias 100n
-Rbias nbias 0 1g
-Cbias nbias 0 0.5p
-XBN nbias nbias 0 0 sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
-XBM mirror nbias 0 0 sg13_hv_nmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u mm_ok=0
-XBC pbias cascode mirror 0 sg13_hv_nmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u mm_ok=0
-Bcascode cascode 0 v = min(v(vsup), max(0, 100 * (v(nbias) - v(mirror))))
-XBP pbias pbias vsup vsup sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+* BIAS
+* fs_bias feeds pbias, nbias and disable, so the thresholds and their spread are those of
+* the pbias that fs_trte gets in the regulator. Its own supply current is left out of ivin.
+Ibias 0 ibias 100n
+Rbias ibias 0 1g
+Cbias ibias 0 0.5p
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+XBIAS vsup 0 ibias en enable disable nbias pbias fs_bias
+
+* OTA TAIL
+* The thresholds are read as multiples of the balanced copy that this bias gives, a quarter
+* of the OTA tail's current, because the tail and pbias share the nbias diode and its
+* mismatch cancels in the ratio as it does in the regulator.
+Vtail tail 0 0.3
+XLTAIL tail nbias 0 0 sg13_hv_nmos w=40u l=2u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
 
 * COPY CURRENT
 Icopy vsup copy_src pwl(0 1u 20u 1u 20.01u 3u 25u 3u 25.01u 1u 30u 1u 30.01u 0 40u 0)
@@ -29,14 +33,12 @@ Vgm gate_src gate 0
 Vout vout_src 0 1.2
 Vmn vout_src vout 0
 Cfft vout copy 0.5p
-Vdisable disable_src 0 0
-Rdisable disable_src disable 1k
 
 XDUT vin 0 vout gate copy nbias pbias disable fs_trte
 
-.save v(vsup) v(xdut.hi) v(xdut.hs) v(xdut.lo) i(vvin) i(vcopy) i(vgm) i(vmn)
+.save v(vsup) v(xdut.hi) v(xdut.hs) v(xdut.lo) i(vvin) i(vcopy) i(vgm) i(vmn) i(vtail)
 .control
-tran 5n 40u
+tran 20n 40u
 
 * INTERVALS
 * Every figure is a sum over the intervals of the time grid, with crossings
@@ -81,9 +83,10 @@ echo "ivin_rest_ua = $&ivin_rest_ua"
 * THRESHOLD RAMP
 * The copy ramps at 5 nA/us, slow enough that the comparators lag by under 1%. The high
 * threshold is the copy at which MN reaches 1 uA (and the pull-up 1 uA), about 2 nA of
-* excess in the sink comparator's diode.
-alter @icopy[pwl] = [ 0 0 20u 0 820u 4u ]
-tran 50n 820u
+* excess in the sink comparator's diode. The ramp runs from 0.2 to 2.2 uA, so a
+* comparator that never switches reads one of those ends and fails its row.
+alter @icopy[pwl] = [ 0 0.2u 20u 0.2u 420u 2.2u ]
+tran 400n 420u
 let n = length(time)
 let t = time[0,n-2]
 let dt = time[1,n-1] - time[0,n-2]
@@ -99,9 +102,12 @@ let ipu1 = -i(vgm)[1,n-1]
 let lo0 = v(xdut.lo)[0,n-2]
 let lo1 = v(xdut.lo)[1,n-1]
 let copy_start = mean(icopy * start) / mean(start)
-let thr_high_ratio = 1e6 * (copy_start + mean(ramp * dcopy * (1 - above(imn0, imn1, 1u))) * length(t))
-let thr_pullup_ratio = 1e6 * (copy_start + mean(ramp * dcopy * (1 - above(ipu0, ipu1, 1u))) * length(t))
-let thr_low_ratio = 1e6 * (copy_start + mean(ramp * dcopy * above(lo0, lo1, half)) * length(t))
+let copy_balanced = -mean(i(vtail)[0,n-2] * start) / mean(start) / 4
+let copy_balanced_ua = 1e6 * copy_balanced
+echo "copy_balanced_ua = $&copy_balanced_ua"
+let thr_high_ratio = (copy_start + mean(ramp * dcopy * (1 - above(imn0, imn1, 1u))) * length(t)) / copy_balanced
+let thr_pullup_ratio = (copy_start + mean(ramp * dcopy * (1 - above(ipu0, ipu1, 1u))) * length(t)) / copy_balanced
+let thr_low_ratio = (copy_start + mean(ramp * dcopy * above(lo0, lo1, half)) * length(t)) / copy_balanced
 echo "thr_high_ratio = $&thr_high_ratio"
 echo "thr_pullup_ratio = $&thr_pullup_ratio"
 echo "thr_low_ratio = $&thr_low_ratio"
