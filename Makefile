@@ -22,7 +22,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-step: venv
+step: venv layout
 	signoff sim signoff/funnel_sink.toml step --corner tt --at vdd=1.8
 	$(PYTHON) tools/plot_step.py $(STEP_RUN)/step.raw doc/figures/step_tt.png
 

@@ -56,7 +56,7 @@ that ``make signoff`` does not run it. ``make crossings`` draws the core and run
 The figures below came from that ``signoff sim`` command, run on the drawn core already in
 ``build/layout``. fs_ota, fs_trte and fs_comp were the extracted core (capacitance only), and
 fs_bias, fs_pass and fs_divider were schematics. Every run is nominal, because
-``--samples 0`` leaves the sampled rows out. The whole set took 56 s on two cores.
+``--samples 0`` leaves the sampled rows out. The whole set took 62 s on two cores.
 
 Each bench keeps the conditions of its rows:
 
@@ -106,7 +106,7 @@ No block stopped working and no row was missed at any crossing.
      - 1.02
      - 1.44
 
-.. list-table:: fs_ota (ota_block), VIN 1.3 V, 10 uA and 1 mA
+.. list-table:: fs_ota (ota_block), VIN 1.3 V, 10 uA and then 1 mA in each cell
    :header-rows: 1
 
    * - figure
@@ -151,16 +151,16 @@ No block stopped working and no row was missed at any crossing.
      - ff_hot_wcs
    * - high threshold over the balanced copy
      - 1.2 to 1.8
-     - 1.536
+     - 1.534
      - 1.528
      - 1.533
      - 1.526
    * - low threshold over the balanced copy
      - 0.4 to 0.6
-     - 0.502
-     - 0.507
+     - 0.504
      - 0.508
-     - 0.509
+     - 0.508
+     - 0.510
    * - MN peak current (uA)
      - <= 600
      - 225
@@ -175,28 +175,28 @@ No block stopped working and no row was missed at any crossing.
      - 0.070
    * - gate pull-up (uA)
      -
-     - 20.8
-     - 20.9
-     - 19.9
-     - 21.4
+     - 18.8
+     - 18.8
+     - 17.8
+     - 19.4
    * - gate pull-down (uA)
      -
-     - 63.0
-     - 58.1
-     - 56.0
-     - 71.6
+     - 21.0
+     - 19.1
+     - 18.6
+     - 21.8
    * - MN turn-on (ns)
      -
-     - 147
-     - 154
-     - 167
-     - 151
+     - 144
+     - 152
+     - 164
+     - 149
    * - MN turn-off (ns)
      -
      - 187
      - 205
-     - 219
-     - 206
+     - 218
+     - 205
 
 .. list-table:: fs_comp (comp_block)
    :header-rows: 1
