@@ -179,11 +179,14 @@ no part in it (cases A1 onwards).
        100 us at ff_hot): VOUT follows VIN up to 1.30 V, because the soft start is over before
        VIN gives the loop headroom. The circuit before the soft start did the same.
      - minor
-     - None yet. It stands in ``signoff/pending`` as ``vin_ramp_overshoot`` with its figure.
-     - none yet
+     - None yet. It stands in ``signoff/pending`` with its figure.
+     - ``vin_ramp_overshoot`` on the vin_ramp bench (missed at ss_hot and ff_hot)
    * - A7
-     - Release recovery at ss_hot over mismatch: 2 of 16 seeds recover in just over 5 us (5.07 us
-       worst), one before the repair.
+     - Release recovery at ss_hot over mismatch: 2 of 16 seeds recovered in just over 5 us
+       (5.07 us worst) in the circuit of A1.
      - minor
-     - None. The locked row at ss_hot has no samples, and the project's row over 16 seeds is at tt.
+     - None beyond A1. With the final circuit on the extracted core the 16 seeds at ss_hot and
+       VIN 1.8 V recover in 1.93 to 4.43 us, with undershoot up to 330.5 mV (``signoff sim
+       signoff/funnel_sink.toml step --corner ss_hot --at vdd=1.8 --samples 16``, run once
+       outside CI).
      - ``release_recovery`` at ss_hot, ``release_recovery_mismatch`` at tt

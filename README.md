@@ -21,16 +21,16 @@ recovery time enhancement, fabricated in a 0.5 um CMOS process.
   en ──► fs_bias ── nbias, pbias, enable/disable ──► all blocks│
  ibias ─►                                                      │
                                                                ▼
- vref ──► fs_ota (+) ── gate ─────────────────────────────► fs_pass ──┬──► vout
-  vfb ──► fs_ota (-)    ▲  ▲                                          │
-           │ copy       │  │ 20 uA pull-up / pull-down                │
-           ▼            │  │                                          │
-         fs_trte: window at 0.5x and 1.5x of the copy, MN ◄── vout ───┤
-           ▲ trte_in                                                  │
-           └── fs_comp: Cc + Rz, Cff_g (gate), Cff_t (trte_in) ◄──────┤
-                                                                      │
-  vfb ◄── fs_divider (six rhigh units) ◄──────────────────────────────┤
-          fs_cout (101 pF of cap_cmim) ◄──────────────────────────────┘
+ vref ──► fs_softstart ── vref_soft ──► fs_ota (+) ── gate ──► fs_pass ──┬──► vout
+          (2 MOhm, 1.5 pF)   vfb ──► fs_ota (-)    ▲  ▲                   │
+                                      │ copy       │  │ window and        │
+                                      ▼            │  │ VIN edge boost    │
+                    fs_trte: window at 0.5x and 1.5x of the copy, MN ◄────┤
+                                      ▲ trte_in                           │
+                                      └── fs_comp: Cc + Rz, Cff_g, Cff_t ◄┤
+                                                                          │
+                     vfb ◄── fs_divider (six rhigh units) ◄───────────────┤
+                             fs_cout (101 pF of cap_cmim) ◄───────────────┘
 ```
 
 | port | direction | level | function |
@@ -43,82 +43,173 @@ recovery time enhancement, fabricated in a 0.5 um CMOS process.
 | en | input | VIN-referred CMOS | high turns the regulator on |
 
 Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/funnel_sink.spice`
-only connects them. Every block is still a schematic with estimated wire loads. The
-benches are plain ngspice decks in `benches/`, and `measure/` computes recovery, excursion,
-dropout, loop margins and the static figures from the raw files that the decks write.
+only connects them.
+
+| block | contents | view in sign-off |
+|---|---|---|
+| fs_bias | enable buffer, nbias and pbias rails, ready detector | schematic with wire loads |
+| fs_softstart | reference filter emptied while disabled, VOUT discharge while disabled | schematic with wire loads |
+| fs_ota | five-transistor OTA, copy device, gate pull-up while disabled | drawn, extracted |
+| fs_trte | copy mirror, window comparators, MN, gate pull-up and pull-down, VIN edge boost, holds | drawn, extracted |
+| fs_comp | Miller Cc with rppd Rz, Cff_g, Cff_t | drawn, extracted |
+| fs_pass | 3 mm PMOS pass device | schematic with wire loads |
+| fs_divider | six rhigh units | schematic with wire loads |
+| fs_cout | 101 pF of cap_cmim | schematic with wire loads |
+
+The window's sources give 20 uA each at rest. A VIN step of 1.5 V in 1 us needs about 45 uA
+to move the pass gate with VIN against the 30 pF of fs_comp, so a VIN edge boost adds that
+current only while VIN moves. A node held by 1.9 pF of MIM to vss and biased through a
+diode carries C dVIN/dt. On a rise the diode's current, mirrored 16 times, raises the
+pull-up's limit, and on a fall a comparator device discharges the node into a diode that
+sinks 16 times its current from the gate.
+
+The reference enters the OTA through fs_softstart, whose filter is held empty while the
+regulator is disabled. VOUT then approaches 1.2 V from below at start-up with a time
+constant of about 3 us.
+
+The benches are plain ngspice decks in `benches/`, and `measure/` computes recovery,
+excursion, dropout, loop margins and the static figures from the raw files that the decks
+write. The benches that read MN's current wire the leaf blocks themselves, with a 0 V
+source in fs_trte's vout pin, because the extracted fs_trte keeps no device names.
+
+## Layout
+
+`layout/draw.py` draws fs_ota, fs_trte and fs_comp from the PDK's PCells into
+`build/layout/` (`make layout`). The devices stand in hand-placed rows with a substrate or
+well tie beside each row, and every net runs on its own track above the row and on a
+vertical Metal3 spine beside the cell. The OTA's input pair is an ABBA row with dummies, the
+PMOS load and the copy device share one row between dummies, and the threshold sources of
+fs_trte are placed so that each is common-centroid. fs_comp is a 6 by 4 array of MIM units
+with Rz beside it.
+
+| cell | width x height | area | DRC | LVS |
+|---|---|---|---|---|
+| fs_ota | 33.3 x 64.3 um | 2139 um2 | 0 errors | match |
+| fs_trte | 61.4 x 218.7 um | 13422 um2 | 0 errors | match |
+| fs_comp | 208.6 x 130.8 um | 27289 um2 | 0 errors | match |
+
+`layout/rules.py` measures two of the PDK's rules on the drawn cells with the project's own
+code (`make rules`): every part of an N+ area outside a well within 20 um of a substrate tie
+(LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The worst tie
+distance is 11.2 um in fs_trte, and no wide line comes within its space.
+
+![fs_ota](doc/figures/layout_fs_ota.png) ![fs_trte](doc/figures/layout_fs_trte.png) ![fs_comp](doc/figures/layout_fs_comp.png)
 
 ## Results
 
-Every figure below is from the schematic (transistors), at the worst corner over the
-locked corners (tt, ss_cold, ss_hot, ff_hot) and the conditions of its row. All of them
-were printed by one `signoff run signoff/funnel_sink.toml` in a CI run (`bash .ci/run` on a
-clean clone of this revision).
+Every figure below was printed by one CI run (`bash .ci/run` on a clean clone of revision
+2665caf with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
+ss_hot, ff_hot) and the conditions of its row. In `signoff run signoff/funnel_sink.toml`
+fs_ota, fs_trte and fs_comp are simulated from their extracted layouts (capacitance only),
+and fs_bias, fs_softstart, fs_pass, fs_divider and fs_cout from their schematics with
+estimated wire loads. signoff's own table calls such rows "met on the schematic", because
+those five blocks have no layout.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
-| ground current, 10 uA, VIN 3.0 V | <= 16 uA | 9.34 uA | tt | static |
+| ground current, 10 uA, VIN 3.0 V | <= 16 uA | 9.59 uA | tt | static |
 | dropout at 10 mA | <= 250 mV | 177.7 mV | ss_hot | dropout |
 | phase margin, 10 uA to 10 mA | >= 45 deg | 62.9 deg | ff_hot, 10 uA, VIN 3.3 V | loop |
-| gain margin, 10 uA to 10 mA | >= 8 dB | 20.4 dB | ff_hot, 10 uA, VIN 3.3 V | loop |
-| release recovery, VIN 1.8 V | <= 5 us | 3.08 us | ff_hot | step |
-| release recovery at tt | <= 5 us | 1.33 us | tt | step |
-| undershoot, VIN 1.8 V | <= 350 mV | 307.5 mV | ss_hot | step |
-| overshoot, VIN 1.8 V | <= 350 mV | 186.9 mV | ss_hot | step |
-| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1897 to 1.2122 V | all | static |
-| MN current at rest, 16 seeds | <= 10 nA | 0.073 nA | ff_hot | static |
-| start-up from en, 16 seeds | <= 100 us | 21.6 us | ss_cold, VIN 3.3 V | static |
+| gain margin, 10 uA to 10 mA | >= 8 dB | 20.4 dB | ss_hot, 10 uA, VIN 3.3 V | loop |
+| release recovery, VIN 1.8 V | <= 5 us | 2.41 us | ss_hot | step |
+| release recovery at tt | <= 5 us | 1.60 us | tt | step |
+| undershoot, VIN 1.8 V | <= 350 mV | 323.6 mV | ss_hot | step |
+| overshoot, VIN 1.8 V | <= 350 mV | 185.8 mV | ss_hot | step |
+| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1909 to 1.2118 V | all | static |
+| MN current at rest, 16 seeds | <= 10 nA | 0.072 nA | ff_hot | static |
+| start-up from en, 16 seeds | <= 100 us | 41.8 us | ss_cold, VIN 3.3 V, 10 mA | static |
 | model against transistors | <= 15% | not built | | model |
-| mean recovery (stretch) | <= 2 us | 2.89 us (1.84 at tt) | ff_hot | step |
+| mean recovery (stretch) | <= 2 us | 2.65 us (2.25 at tt), missed | ss_hot | step |
 | DC PSRR at 1 mA (stretch) | >= 40 dB | 60.6 dB | ss_cold | psrr |
 
-The project adds rows of its own on the TRTE path and the enable logic.
+The project adds rows of its own on line steps, start-up, the TRTE path, the OTA and the
+enable logic.
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| TRTE forced on, phase margin | >= 45 deg | 70.1 deg | trte_loop |
-| TRTE forced on, gain margin | >= 8 dB | 13.8 dB | trte_loop |
-| TRTE forced on, VOUT ripple | <= 2 mV | under 0.001 mV | trte_loop |
-| release recovery at VIN 1.6 and 3.3 V | <= 5 us | 3.09 us | step |
+| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2118 V | static |
+| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 204.5 mV (ss_hot) | line |
+| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 212.8 mV (ss_cold) | line |
+| line step, rise 10 us after the fall | <= 350 mV | 203.9 mV (ss_hot) | line |
+| line step recoveries to 1% | <= 5 us | 4.10 us (rise, ss_hot) | line |
+| en tied to vin, VIN ramped in 100 us, VOUT peak | <= 1.236 V | 1.2858 V (ff_hot), missed | vin_ramp |
+| TRTE forced on, phase margin | >= 45 deg | 67.7 deg | trte_loop |
+| TRTE forced on, gain margin | >= 8 dB | 11.3 dB | trte_loop |
+| TRTE forced on, VOUT ripple | <= 2 mV | 0.0025 mV | trte_loop |
+| release recovery at VIN 1.6 and 3.3 V | <= 5 us | 2.50 us | step |
 | overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 189.4 mV | step |
-| undershoot at VIN 1.6 and 3.3 V | <= 350 mV | 308.1 mV | step |
-| high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.466 to 1.499 | trte_block |
-| low threshold, multiple of the balanced copy | 0.4 to 0.6 | 0.481 to 0.497 | trte_block |
-| MN peak current, whatever VIN | <= 600 uA | 225 uA | trte_block |
-| MN leakage at rest | <= 3 nA | 0.086 nA | trte_block |
+| undershoot at VIN 1.6 and 3.3 V | <= 350 mV | 324.3 mV | step |
+| release recovery at tt, 16 seeds | <= 5 us | 1.26 to 3.28 us | step |
+| high threshold, multiple of the balanced copy, 16 seeds | 1.2 to 1.8 | 1.352 to 1.709 | trte_block |
+| low threshold, multiple of the balanced copy, 16 seeds | 0.4 to 0.6 | 0.456 to 0.542 | trte_block |
+| MN peak current, whatever VIN, 16 seeds | <= 600 uA | 252 uA | trte_block |
+| MN leakage at rest, 16 seeds | <= 3 nA | 0.077 nA | trte_block |
+| OTA VDS - VDSAT at ss_cold, VIN 1.3 V (gate side, diode side, tail) | >= 50 mV | 179, 71, 115 mV | ota_block |
+| OTA open-loop gain, VIN 1.3 V | >= 36 dB | 37.1 dB (ss_cold) | ota_block |
 | enable with ibias absent (fs_bias alone) | <= 0.1 V | 0.06 mV | bias_block |
 | enable before ibias, en tied to vin (fs_bias alone) | <= 0.1 V | 30 mV | bias_block |
 | disabled, VIN current at 3.3 V | <= 1000 nA | 45 nA | disabled |
 | disabled, MN current | <= 10 nA | under 0.001 nA | disabled |
 | disabled, held nodes off their rail | <= 100 mV | under 0.001 mV | disabled |
-| en tied to vin, VOUT before the bias | <= 100 mV | 209.4 mV (missed) | tied_enable |
-| en tied to vin, start-up after the bias | <= 100 us | 18.7 us | tied_enable |
+| en tied to vin, VOUT before the bias | <= 100 mV | 233.4 mV (ss_hot), missed | tied_enable |
+| en tied to vin, start-up after the bias | <= 100 us | 37.7 us | tied_enable |
+
+`signoff run signoff/core.toml` judges the three drawn cells alone on their extracted
+layouts and ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match for each
+cell and the planted layout fault caught.
+
+| row (extracted block alone) | limit | figures over the corners |
+|---|---|---|
+| Cc over its design value at the same corner | 0.9 to 1.1 | 1.0013 to 1.0016 |
+| OTA open-loop gain at 1 mA, corner VIN | >= 36 dB | 40.0 to 42.2 dB |
+| high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.504 to 1.544 |
+| low threshold, multiple of the balanced copy | 0.4 to 0.6 | 0.495 to 0.515 |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
-### Load step at each corner
+### Load step and line step at each corner
 
-The step bench at each corner, VIN 1.8 V, from the same CI run (the figures equal those of
-`signoff sim signoff/funnel_sink.toml step --corner CORNER`).
+From the same CI run. The load step is at VIN 1.8 V, and the line step at 1 mA.
 
-| corner | undershoot | overshoot | release recovery | rise recovery |
-|---|---|---|---|---|
-| tt | 256.7 mV | 143.5 mV | 1.33 us | 2.35 us |
-| ss_cold | 216.2 mV | 122.8 mV | 1.51 us | 2.07 us |
-| ss_hot | 307.5 mV | 186.9 mV | 2.04 us | 3.34 us |
-| ff_hot | 295.8 mV | 164.6 mV | 3.08 us | 2.70 us |
+| corner | undershoot | overshoot | release recovery | line rise | line fall | line rise recovery |
+|---|---|---|---|---|---|---|
+| tt | 271.3 mV | 142.7 mV | 1.60 us | 150.3 mV | 101.5 mV | 3.19 us |
+| ss_cold | 231.0 mV | 123.3 mV | 1.94 us | 164.5 mV | 212.8 mV | 3.30 us |
+| ss_hot | 323.6 mV | 185.8 mV | 2.41 us | 204.5 mV | 164.4 mV | 4.10 us |
+| ff_hot | 309.8 mV | 164.1 mV | 1.39 us | 143.2 mV | 101.6 mV | 2.95 us |
+
+Supply rejection at 1 mA from the psrr bench of the same run:
+
+| corner | 10 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|---|
+| tt | 66.8 dB | 44.2 dB | 24.3 dB | 5.8 dB | 0.3 dB |
+| ss_cold | 60.6 dB | 44.1 dB | 24.2 dB | 5.9 dB | 0.2 dB |
+| ss_hot | 60.7 dB | 42.0 dB | 22.1 dB | 4.5 dB | 0.1 dB |
+| ff_hot | 80.1 dB | 44.5 dB | 24.6 dB | 6.0 dB | 0.3 dB |
+
+Above the loop's crossover the small-signal rejection is close to 0 dB. Large VIN steps
+are caught by the VIN edge boost instead, which is nonlinear and does not act on small
+ripple.
 
 ![Load step at tt](doc/figures/step_tt.png)
 
 ## Use
 
-`make step` runs the load step at tt and VIN 1.8 V, prints its figures and draws
-`doc/figures/step_tt.png` (VOUT, the pass gate and MN's current).
+`make step` runs the load step at tt and VIN 1.8 V (with the 16 mismatch seeds of its
+sampled row), prints its figures and draws `doc/figures/step_tt.png` (VOUT, the pass gate
+and MN's current).
 
-`make check` runs the pytest suite and then `signoff run` on every configuration in
-`signoff/`. It is the test command of CI (`bash .ci/run`).
+`make check` runs the pytest suite, draws the core (`make layout`), measures the project's
+own layout rules (`make rules`) and runs `signoff run` on every configuration in
+`signoff/`. It is the test command of CI (`bash .ci/run`). Both commands make a virtual
+environment in `.venv` from `requirements.txt` on first use.
+
+`make crossings` runs the block benches at the crossings of the ranges, outside CI, and
+`doc/crossings.rst` records them. `make layout-figures` redraws the layout pictures.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
-ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list. A CI run on a clean clone took 276 s on 8 cores, 258 s of them in
-`signoff run`, most of that in the 385 static runs.
+ngspice, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 PDK under
+`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list. The CI run above
+took 1051 s on 8 cores, 978 s of them in `signoff run signoff/funnel_sink.toml`, most of that
+in the 385 static runs on the extracted core.
