@@ -13,10 +13,10 @@ XMT3 hs pbias vin vin sg13_hv_pmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.44u p
 
 * GATE PULL-UP
 * The copy current above the threshold flows in a diode and is mirrored 400 times onto the
-* gate, up to the 20 uA of XMUS. A proportional pull-up lets go as VOUT returns, so the
+* gate, up to the limit of XMUS and XMUE. A proportional pull-up lets go as VOUT returns, so the
 * gate is not carried past its light-load level the way a switched source carries it.
 XMPHU hi hi vin vin sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; excess diode, W/L 0.5
-XMUS pullup pbias vin vin sg13_hv_pmos w=28u l=1u ng=7 as=6.44p ad=5.32p ps=38.4u pd=30.4u    ; 20 uA limit, short so that its charge kick on pbias stays small
+XMUS pullup pbias vin vin sg13_hv_pmos w=28u l=1u ng=7 as=6.44p ad=5.32p ps=38.4u pd=30.4u    ; 17.5 uA, about 19 uA of limit with XMUE at rest, short for a small kick on pbias
 XMUW gate hi pullup vin sg13_hv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; W/L 200, 400 times the excess diode
 
 * VIN EDGE BOOST
@@ -24,8 +24,10 @@ XMUW gate hi pullup vin sg13_hv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.
 * takes about 45 uA either way. XCE holds the edge node while VIN moves. On a rise the
 * edge diode charges it with C dVIN/dt and XMUE adds 16 times that current to the
 * pull-up limit. On a fall pbias drops with VIN, XMF discharges the node into the fall
-* diode and XMLF sinks 16 times that current from the gate. At rest XMF sits 0.2 V below
-* its threshold and XMUE adds 1.6 uA of limit only, so load steps see the 20 uA sources.
+* diode and XMLF sinks 16 times that current from the gate. At rest XMF carries 50 nA,
+* which XMFK absorbs, and XMUE adds 1.6 uA of limit only, so load steps see the 20 uA
+* sources. XMF is biased by a copy of the edge diode and a second diode, because one set
+* 0.2 V below its threshold answered a fall only after 0.6 V of it at ss_cold.
 XMED edge edge vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; edge diode
 XMEB edge nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; one nbias unit keeps the diode awake
 XCE edge vss cap_cmim w=36u l=36u    ; 1.9 pF, 2.9 uA at 1.5 V/us

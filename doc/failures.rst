@@ -137,6 +137,27 @@ undershoot grew at every corner.
 Fix: both sources keep 20 uA at rest with their first switch sizes, and only the VIN edge
 boost adds current while VIN moves.
 
+Fall boost answered late at ss_cold
+-----------------------------------
+
+The first fall path had its comparator's gate on pbias, which left it 0.15 to 0.2 V
+below its threshold at rest. At ss_cold VIN had fallen 0.6 V before it conducted, the
+gate lagged meanwhile, and VOUT fell 373 to 399 mV against the 350 mV row.
+
+Fix: the comparator's gate sits one diode below a copy of the edge diode, so it carries
+50 nA at rest, and a 100 nA nbias unit absorbs that current before the fall diode sees
+any. The fall is now 192 to 216 mV on the schematic over the corners.
+
+Edge boost lengthened the release
+---------------------------------
+
+At rest XMUE adds 1.6 uA to the pull-up limit. With XMUS still at 20 uA the gate rose
+further after a load release, VOUT dipped 0.8 mV outside the 1% band, and release
+recovery went from 1.34 to 2.45 us at tt.
+
+Fix: XMUS is 28 um, so the two give about 19 uA at rest, and release recovery is 1.37 us
+on the schematic.
+
 Edge node floated while disabled
 --------------------------------
 
