@@ -195,3 +195,16 @@ With 3 us the OTA still sits below its input range for the first few microsecond
 ss_cold, so VOUT jumps to about 1.12 V when the bias arrives and then follows the filter
 from below. The step and line benches start their steps at 80 and 100 us, after the
 slowest start-up has settled to 1 mV.
+
+Line excursions read after their peaks
+--------------------------------------
+
+The line measure searched for each VOUT extreme from VIN's 50% point. On a 1 us edge VOUT
+peaks about 0.2 us after the foot of the edge, before that point, so the measure read a
+later and smaller excursion. At tt it gave +150 mV on the rise and -101 mV on the fall
+where VOUT reached +241 and -279 mV, and the line rows of the earlier sign-off run were
+low by as much.
+
+Fix: each extreme is searched from the foot of its edge, and a test puts the extremes
+0.3 us after the feet. The line rows are still met (307 mV at ss_hot on the fall, in a
+hand run of the line bench at the corners, against 350 mV).

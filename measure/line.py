@@ -28,7 +28,8 @@ def line_figures(t, vin, vout):
 
     VIN rises, falls and rises again after a short dip. The reference of each rise is the
     value settled at the end of its high period, and that of the fall is the low value
-    settled before the first rise.
+    settled before the first rise. Each extreme is searched from the foot of its edge,
+    because VOUT can peak before VIN has made half of its step.
     """
     edges = supply_edges(t, vin)
     if [direction for direction, _, _ in edges] != [1, -1, 1]:
@@ -43,9 +44,9 @@ def line_figures(t, vin, vout):
 
     figures = {}
     for name, start, stop, pick, reference, sign in (
-        ("line_rise", rise, fall_foot, np.argmax, high, 1),
-        ("line_fall", fall, rerise_foot, np.argmin, low, -1),
-        ("line_rerise", rerise, t[-1], np.argmax, final, 1),
+        ("line_rise", rise_foot, fall_foot, np.argmax, high, 1),
+        ("line_fall", fall_foot, rerise_foot, np.argmin, low, -1),
+        ("line_rerise", rerise_foot, t[-1], np.argmax, final, 1),
     ):
         time_extreme, value = extreme(t, vout, start, stop, pick)
         settled = band_entry(t, vout, time_extreme, stop, reference)

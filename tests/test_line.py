@@ -44,6 +44,18 @@ def test_doubled_tau_is_caught(tmp_path):
     assert figures["line_rise_us"] > 1.5 * recovery_us(1e-6, deck["peak1"], deck["vout_high"])
 
 
+def test_extremes_before_the_supply_midpoint_are_found(tmp_path):
+    # Each extreme lies 0.3 us after the foot of its 1 us edge, before VIN's 50% point.
+    deck = simulate(
+        "line.sp", tmp_path, ["line.raw"], tramp=0.2e-6,
+        tpeak1=20.3e-6, tpeak2=23.3e-6, tdip1=50.3e-6, tdip2=53.3e-6, trepeak=60.3e-6,
+    )
+    figures = measure(tmp_path)
+    assert figures["line_rise_mv"] == pytest.approx(deck["peak1"] * 1e3, rel=0.02)
+    assert figures["line_fall_mv"] == pytest.approx(deck["dip1"] * 1e3, rel=0.02)
+    assert figures["line_rerise_mv"] == pytest.approx(deck["repeak"] * 1e3, rel=0.02)
+
+
 def test_references_are_the_settled_values_at_each_supply(tmp_path):
     # A 30 mV line regulation error must not be counted as excursion.
     deck = simulate("line.sp", tmp_path, ["line.raw"], vout_high=1.23)

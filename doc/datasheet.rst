@@ -1,0 +1,349 @@
+funnel-sink capless 1.2 V LDO
+=============================
+
+funnel-sink is a capless low-dropout regulator for an always-on 1.2 V domain on IHP
+SG13G2. It regulates 1.2 V from VIN 1.6 to 3.3 V for loads from 10 uA to 10 mA, with
+100 pF of MIM capacitance on chip and no external capacitor. A PMOS pass device sources
+load steps quickly. After a load release only the light load would pull VOUT back down,
+so a Transient Recovery Time Enhancement (TRTE) path sinks the overshoot through an NMOS
+(MN) and pulls the pass gate up. At rest the TRTE path is off and the regulator is
+class A.
+
+Features
+--------
+
+- 1.2 V from VIN 1.6 to 3.3 V, 10 uA to 10 mA, with no trim
+- 100 pF of cap_cmim on chip (fs_cout holds 101 pF), no external capacitor
+- Ground current under 16 uA at 10 uA load
+- Release recovery within 5 us for a 10 mA to 10 uA step with 1 us edges
+- TRTE window at 0.5 and 1.5 times the balanced copy current, off at every static load
+- VIN edge boost, which moves the pass gate with VIN during fast line steps
+- Reference soft start, so VOUT approaches 1.2 V from below
+- Enable pin referred to VIN, every internal node held at a rail while disabled
+- sg13_hv MOS, rhigh, rppd and cap_cmim only, every device with a gate swing to VIN at its
+  rated length
+
+Block diagram
+-------------
+
+::
+
+     vin ──┬──────────────────────────────────────────────────────┐
+           │                                                      │
+     en ──► fs_bias ── nbias, pbias, enable/disable ──► all blocks│
+    ibias ─►                                                      │
+                                                                  ▼
+    vref ──► fs_softstart ── vref_soft ──► fs_ota (+) ── gate ──► fs_pass ──┬──► vout
+             (2 MOhm, 1.5 pF)   vfb ──► fs_ota (-)    ▲  ▲                   │
+                                         │ copy       │  │ window and        │
+                                         ▼            │  │ VIN edge boost    │
+                       fs_trte: window at 0.5x and 1.5x of the copy, MN ◄────┤
+                                         ▲ trte_in                           │
+                                         └── fs_comp: Cc + Rz, Cff_g, Cff_t ◄┤
+                                                                             │
+                        vfb ◄── fs_divider (six rhigh units) ◄───────────────┤
+                                fs_cout (101 pF of cap_cmim) ◄───────────────┘
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Block
+     - Contents
+     - Netlist in signoff
+   * - fs_bias
+     - enable buffer, nbias and pbias rails, ready detector
+     - schematic with estimated wire loads
+   * - fs_softstart
+     - reference filter emptied while disabled, VOUT discharge while disabled
+     - schematic with estimated wire loads
+   * - fs_ota
+     - five-transistor OTA with a 4 uA tail, copy device, gate pull-up while disabled
+     - extracted layout (capacitance)
+   * - fs_trte
+     - copy mirror, window comparators, MN, gate pull-up and pull-down, VIN edge boost,
+       disable holds
+     - extracted layout (capacitance)
+   * - fs_comp
+     - Miller Cc with an rppd Rz, Cff_g from vout to the gate, Cff_t from vout to trte_in
+     - extracted layout (capacitance)
+   * - fs_pass
+     - PMOS pass device
+     - schematic with estimated wire loads
+   * - fs_divider
+     - six rhigh units, ratio 5/6
+     - schematic with estimated wire loads
+   * - fs_cout
+     - 101 pF of cap_cmim
+     - schematic with estimated wire loads
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 20 58
+
+   * - Pin
+     - Direction
+     - Range
+     - Description
+   * - vin
+     - supply
+     - 1.6 to 3.3 V
+     - Input supply and source of the pass device.
+   * - vss
+     - ground
+     - 0 V
+     - Ground and substrate.
+   * - vout
+     - output
+     - 1.2 V, 10 uA to 10 mA
+     - Regulated output with 101 pF on chip. It is held at vss while the regulator is
+       disabled.
+   * - vref
+     - input
+     - 1.0 V
+     - Reference from a bandgap buffer. The testbenches drive it through 10 kOhm with 1 pF
+       to vss. It enters the OTA through the 2 MOhm and 1.5 pF soft-start filter and draws
+       no DC current while enabled. While disabled the filter is emptied, so the pin sees
+       2 MOhm to vss.
+   * - ibias
+     - input
+     - 100 nA into the pin
+     - Bias current into an NMOS diode in fs_bias, from which every nbias and pbias current
+       is mirrored. The testbenches use a current source with 1 GOhm and 0.5 pF in
+       parallel. While disabled the pin is pulled to vss.
+   * - en
+     - input
+     - 0 V or VIN
+     - High enables the regulator. The input is a CMOS buffer supplied from vin, so its
+       levels are referred to VIN. The testbenches drive it through 1 kOhm with a 100 ns
+       edge.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VIN
+     - 1.6
+     - 1.8
+     - 3.3
+     - V
+   * - Load current
+     - 0.01
+     -
+     - 10
+     - mA
+   * - Output capacitance, on chip only
+     -
+     - 100
+     -
+     - pF
+   * - Temperature
+     - \-40
+     - 27
+     - 85
+     - C
+   * - vref
+     -
+     - 1.0
+     -
+     - V
+   * - ibias
+     -
+     - 100
+     -
+     - nA
+
+Every row is judged at the locked corners below. A row that names its own VIN takes it in
+place of the corner's, and the dropout and line benches sweep or step VIN themselves.
+Rows over mismatch add 16 fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 16 44
+
+   * - Corner
+     - MOS
+     - VIN
+     - Temperature
+     - rhigh, rppd and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.6 V
+     - \-40 C
+     - wcs (high sheet resistance and capacitance)
+   * - ss_hot
+     - ss
+     - 1.6 V
+     - 85 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.3 V
+     - 85 C
+     - bcs (low sheet resistance and capacitance)
+
+Electrical characteristics
+--------------------------
+
+The table is generated by ``tools/datasheet.py`` from the values that ``signoff run
+signoff/funnel_sink.toml`` writes, and it names its run at its head. Every row is
+simulated on transistors with the kit's models. fs_ota, fs_trte and fs_comp enter from
+their extracted layouts and the other five blocks from their schematics, so signoff's own
+table reports these rows as met on the schematic. Locked rows are the specification's,
+project rows are the project's own checks, and stretch rows gate nothing.
+
+.. include:: datasheet_table.rst
+
+Typical performance curves
+--------------------------
+
+.. figure:: figures/step_tt.png
+   :width: 80%
+
+   Load step from 10 uA to 10 mA and back with 1 us edges, tt, VIN 1.8 V (load, VOUT,
+   pass gate and MN's current). The image names the run that made it.
+
+.. figure:: figures/line_tt.png
+   :width: 80%
+
+   Line step of VIN from 1.8 to 3.3 V in 1 us and back, tt, 1 mA. The image names the run
+   that made it.
+
+.. figure:: figures/psrr_tt.png
+   :width: 80%
+
+   Supply rejection against frequency, tt, 1 mA. The image names the run that made it.
+
+.. figure:: figures/dropout_tt.png
+   :width: 80%
+
+   VOUT against VIN near dropout, tt, 10 mA. The image names the run that made it.
+
+.. figure:: figures/loop_tt.png
+   :width: 80%
+
+   Loop gain and phase by Tian's method, tt. The image names the run that made it.
+
+.. figure:: figures/startup_tt.png
+   :width: 80%
+
+   Start-up after en rises, tt. The image names the run that made it.
+
+.. figure:: figures/noise_tt.png
+   :width: 80%
+
+   Output noise density, tt. The image names the run that made it.
+
+.. figure:: figures/model_vs_transistors_tt.png
+   :width: 80%
+
+   Release recovery of the Python model against the transistors, tt. The image names the
+   run that made it.
+
+.. figure:: figures/layout_fs_ota.png
+   :width: 40%
+
+   Layout of fs_ota. The image names the run that drew it.
+
+.. figure:: figures/layout_fs_trte.png
+   :width: 40%
+
+   Layout of fs_trte. The image names the run that drew it.
+
+.. figure:: figures/layout_fs_comp.png
+   :width: 60%
+
+   Layout of fs_comp. The image names the run that drew it.
+
+TRTE principle
+--------------
+
+The technique follows the paper on a low-quiescent-current LDO regulator with transient
+recovery time enhancement, Section II. There a copy of the error amplifier's current on
+the feedback side is compared with a fixed reference current, and an NMOS at the output
+sinks VOUT while the copy exceeds it. funnel-sink adds a second threshold below the
+balanced copy and lets both sides act on the pass gate as well. The recovery time is defined as in Section III of
+the same paper, from the VOUT peak to within 1% of the final value.
+
+In funnel-sink the feedback input vfb sits on the diode side of the OTA, so a rise of VOUT
+raises the diode-side current. A copy device shares the diode's gate and delivers a
+ratioed image of that current, about 1 uA when the loop is balanced. The copy flows into
+an NMOS diode at trte_in, whose mirror has three outputs. Each output meets a PMOS
+threshold source taken from pbias:
+
+- the high comparator node at 1.5 times the balanced copy, which drives the gate pull-up
+- the sink comparator node, also at 1.5 times, which drives MN
+- the low comparator node at 0.5 times, which drives the gate pull-down
+
+At rest the two high nodes sit near vin and the low node near vss, so MN and both gate
+sources are off and the regulator is class A.
+
+When the load is released, VOUT overshoots and the copy rises above 1.5 times its
+balanced value. The excess current flows in a PMOS diode on each high node and is
+mirrored. On the sink side it sets MN's gate through a diode, so MN's current is
+proportional to the excess copy. A starved source of 8 uA, which MN mirrors 40 times,
+bounds that current whatever VIN is. On the pull-up side it is mirrored 400 times onto the pass gate, up to a limit of
+about 19 uA at rest, and cuts the pass device. Both let go as VOUT returns into the
+window, so the gate is not carried past its light-load level. Cff_t injects C dV/dt of
+VOUT into trte_in, so a fast overshoot raises the copy before the OTA has steered.
+
+When a load step pulls VOUT down, the copy falls below 0.5 times its balanced value and
+the low node rises. A 20 uA source then pulls the pass gate down and helps the
+slew-limited OTA through the undershoot. The window's sources act on the gate only and
+never on the copy, so they cannot hold themselves on.
+
+A VIN step of 1.5 V in 1 us needs about 45 uA to move the pass gate with VIN against the
+30 pF of fs_comp. The VIN edge boost adds this current only while VIN moves. A node held by
+1.9 pF of MIM to vss carries C dVIN/dt. On a rise 16 times that current is added to the
+pull-up limit, and on a fall 16 times it is sunk from the gate.
+
+Enable and start-up
+-------------------
+
+While en is low, fs_bias cuts nbias and pbias, fs_ota pulls the pass gate to vin, the
+soft-start filter and VOUT are held at vss, and fs_trte holds each comparator node at its
+rail. VIN then draws leakage only. When en rises, enable is asserted once pbias carries
+about 60% of its current, and the hold switches release. The reference reaches the OTA
+through the soft-start filter with a time constant of about 3 us, so VOUT approaches
+1.2 V from below.
+
+Known limitations
+-----------------
+
+The figures below are from the signoff run signoff/funnel_sink.toml of commit 2665caf.
+Every open row stands in signoff's pending list of the project.
+
+- With en tied to vin and VIN ramped from 0 V, VOUT rises before the bias arrives. It
+  reached 162.0 to 233.4 mV over the corners against the 100 mV row. The pass device
+  conducts near VIN 0.65 V, before the enable logic has the supply to hold its gate. A
+  stronger gate pull-up, a capacitor from vin to disable and larger discharge switches
+  were tried and recorded without success. Only the case with en tied to vin was run.
+- With en tied to vin, reference and bias present and VIN ramped from 0 to 3.3 V in
+  100 us at 1 mA, VOUT peaked at 1.242 V at ss_hot and 1.286 V at ff_hot, above the
+  1.236 V edge of the band. It stayed within the band at tt and ss_cold. The soft start
+  is over before VIN gives the loop headroom, the gate is pulled down in dropout, and VOUT
+  follows VIN past 1.2 V before the loop takes it back. This is not mended yet.
+- The mean of rise and release recovery reached 2.65 us at ss_hot against the 2 us
+  stretch row.
+- fs_bias, fs_softstart, fs_pass, fs_divider and fs_cout have no layout. Their wiring is
+  an estimate, which matters most for the pass device and the output capacitor.
+- Small-signal supply rejection falls to close to 0 dB above the loop's crossover. The
+  psrr bench of the same run printed 0.27 dB at 1 MHz at tt. Large VIN steps are caught by
+  the VIN edge boost, which does not act on small ripple.
+- No row judges output noise, the en switching threshold or the voltage at the ibias pin.

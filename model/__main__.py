@@ -1,0 +1,150 @@
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from measure.rawfile import MeasureError
+from measure.step import step_figures
+
+from . import blocks, grid, parameters
+from .regulator import ModelError, Regulator, pulse
+
+SPEC_STEP = {"light": 10e-6, "heavy": 10e-3, "edge": 1e-6}
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def model_step(values, vin, sink=True):
+    time, vout, load = pulse(values, vin, SPEC_STEP["light"], SPEC_STEP["heavy"], SPEC_STEP["edge"], sink)
+    figures, failures = step_figures(time, vout, load)
+    if failures:
+        raise ModelError("model step: " + "; ".join(failures))
+    return figures, time, vout
+
+
+def bench(arguments):
+    """The command bench: block runs, fit, model step and transistor step at one corner."""
+    simulator = blocks.Simulator()
+    vdd = float(blocks.required("SIGNOFF_VDD"))
+    corner = blocks.required("SIGNOFF_CORNER")
+
+    fitted = parameters.measure(simulator, vdd, corner)
+    path = simulator.directory / "parameters.json"
+    parameters.save(fitted, path)
+    values = parameters.load(path)
+
+    # MODEL
+    figures, time, vout = model_step(values, vdd)
+    without, _, _ = model_step(values, vdd, sink=False)
+    regulator = Regulator(values, vdd)
+    levels = parameters.thresholds(values, vdd)
+    _, _, balanced = regulator.static(1e-3)
+
+    # TRANSISTORS
+    transistor, step_time, step_vout, _ = blocks.transistor_step(simulator)
+    error = abs(figures["release_us"] - transistor["release_us"]) / transistor["release_us"] * 100
+
+    write_waveforms(simulator.directory / "model_step.csv", time, vout)
+    print_figure("recovery_us", figures["release_us"])
+    print_figure("transistor_recovery_us", transistor["release_us"])
+    print_figure("recovery_error_pct", error)
+    print_figure("overshoot_mv", figures["overshoot_mv"])
+    print_figure("transistor_overshoot_mv", transistor["overshoot_mv"])
+    print_figure("undershoot_mv", figures["undershoot_mv"])
+    print_figure("transistor_undershoot_mv", transistor["undershoot_mv"])
+    print_figure("recovery_without_sink_us", without["release_us"])
+    print_figure("high_threshold_ratio", levels["sink"] / balanced)
+    print_figure("pullup_threshold_ratio", levels["up"] / balanced)
+    print_figure("low_threshold_ratio", levels["low"] / balanced)
+
+
+GRID_POINTS = (  # VIN, light and heavy load, away from the specification's step
+    (3.3, 10e-6, 1e-3),
+    (1.6, 100e-6, 3e-3),
+    (2.5, 1e-3, 10e-3),
+)
+
+
+def points(arguments):
+    """Three grid points on the model and on the transistors at the corner that signoff gives."""
+    simulator = blocks.Simulator()
+    vdd = float(blocks.required("SIGNOFF_VDD"))
+    fitted = parameters.measure(simulator, vdd, blocks.required("SIGNOFF_CORNER"))
+    path = simulator.directory / "parameters.json"
+    parameters.save(fitted, path)
+    values = parameters.load(path)
+
+    def transistors(index):
+        vin, light, heavy = GRID_POINTS[index]
+        return blocks.transistor_step(simulator, vin, light, heavy, name=f"point{index + 1}")[0]
+
+    with ThreadPoolExecutor(max_workers=len(GRID_POINTS)) as pool:
+        measured = list(pool.map(transistors, range(len(GRID_POINTS))))
+
+    for index, ((vin, light, heavy), transistor) in enumerate(zip(GRID_POINTS, measured), start=1):
+        time, vout, load = pulse(values, vin, light, heavy, SPEC_STEP["edge"])
+        model, failures = step_figures(time, vout, load)
+        if failures:
+            raise ModelError(f"point {index}: " + "; ".join(failures))
+        for name in ("undershoot_mv", "overshoot_mv", "rise_us", "release_us"):
+            print_figure(f"point{index}_{name}", model[name])
+            print_figure(f"point{index}_transistor_{name}", transistor[name])
+        error = abs(model["release_us"] - transistor["release_us"]) / transistor["release_us"] * 100
+        print_figure(f"point{index}_release_error_pct", error)
+
+
+def write_waveforms(path, time, vout):
+    with open(path, "w") as handle:
+        handle.write("time_s,vout_v\n")
+        for t, v in zip(time, vout):
+            handle.write(f"{t:.9g},{v:.7g}\n")
+
+
+def step(arguments):
+    values = parameters.load(arguments.parameters)
+    figures, _, _ = model_step(values, arguments.vin, sink=not arguments.without_sink)
+    for name, value in figures.items():
+        print_figure(name, value)
+
+
+def static(arguments):
+    values = parameters.load(arguments.parameters)
+    for name, value in grid.static_errors(values).items():
+        print_figure(name, value)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="fit the model at the corner that signoff gives and compare it with the transistors")
+
+    commands.add_parser("points", help="three grid points on the model and on the transistors")
+
+    command = commands.add_parser("step", help="the specification's load step on the model")
+    command.add_argument("parameters")
+    command.add_argument("--vin", type=float, default=1.8)
+    command.add_argument("--without-sink", action="store_true", help="MN's gate tied low")
+
+    command = commands.add_parser("static", help="offset, line and load regulation")
+    command.add_argument("parameters")
+
+    command = commands.add_parser("grid", help="load-step grids over loads, VIN and corners")
+    command.add_argument("parameters", nargs="+")
+    command.add_argument("--output", required=True)
+    command.add_argument("--command-line", required=True, help="the command that made the grid, for the record")
+    command.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
+
+    arguments = parser.parse_args()
+    handlers = {"bench": bench, "points": points, "step": step, "static": static, "grid": grid.main}
+    try:
+        handlers[arguments.command](arguments)
+    except (ModelError, MeasureError, blocks.SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

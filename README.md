@@ -196,8 +196,7 @@ ripple.
 ## Use
 
 `make step` runs the load step at tt and VIN 1.8 V (with the 16 mismatch seeds of its
-sampled row), prints its figures and draws `doc/figures/step_tt.png` (VOUT, the pass gate
-and MN's current).
+sampled row), prints its figures and draws `doc/figures/step_tt.png` (load and VOUT).
 
 `make check` runs the pytest suite, draws the core (`make layout`), measures the project's
 own layout rules (`make rules`) and runs `signoff run` on every configuration in
@@ -206,6 +205,19 @@ environment in `.venv` from `requirements.txt` on first use.
 
 `make crossings` runs the block benches at the crossings of the ranges, outside CI, and
 `doc/crossings.rst` records them. `make layout-figures` redraws the layout pictures.
+
+These targets run outside CI and write what they make into `doc/`:
+
+| target | runs | writes |
+|---|---|---|
+| `make figures` | the datasheet's benches at tt, one at a time, and the model bench | `doc/figures/*_tt.png` |
+| `make datasheet` | `tools/datasheet.py` on the values of the last `signoff run` | `doc/datasheet_table.rst` |
+| `make model-grid` | the model bench at every corner, then 336 load pulses on the model | `doc/model_grid.rst` |
+| `make model-points` | three grid steps on the model and on transistors at tt | figures on the terminal |
+| `make without-trte` | the release step at tt with MN's gate tied low, on a patched copy | figures on the terminal |
+
+The model, its fit and its agreement with the transistors are described in
+`doc/model.rst`, and the datasheet is `doc/datasheet.rst`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
 ngspice, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 PDK under
