@@ -98,7 +98,7 @@ distance is 11.2 um in fs_trte, and no wide line comes within its space.
 ## Results
 
 Every figure below was printed by one CI run (`bash .ci/run` on a clean clone of revision
-2665caf with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
+258dbdd with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
 ss_hot, ff_hot) and the conditions of its row. In `signoff run signoff/funnel_sink.toml`
 fs_ota, fs_trte and fs_comp are simulated from their extracted layouts (capacitance only),
 and fs_bias, fs_softstart, fs_pass, fs_divider and fs_cout from their schematics with
@@ -118,7 +118,7 @@ those five blocks have no layout.
 | VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1909 to 1.2118 V | all | static |
 | MN current at rest, 16 seeds | <= 10 nA | 0.072 nA | ff_hot | static |
 | start-up from en, 16 seeds | <= 100 us | 41.8 us | ss_cold, VIN 3.3 V, 10 mA | static |
-| model against transistors | <= 15% | not built | | model |
+| model against transistors | <= 15% | 12.3% | tt | model |
 | mean recovery (stretch) | <= 2 us | 2.65 us (2.25 at tt), missed | ss_hot | step |
 | DC PSRR at 1 mA (stretch) | >= 40 dB | 60.6 dB | ss_cold | psrr |
 
@@ -128,10 +128,11 @@ enable logic.
 | row | limit | worst figure | bench |
 |---|---|---|---|
 | VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2118 V | static |
-| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 204.5 mV (ss_hot) | line |
-| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 212.8 mV (ss_cold) | line |
-| line step, rise 10 us after the fall | <= 350 mV | 203.9 mV (ss_hot) | line |
-| line step recoveries to 1% | <= 5 us | 4.10 us (rise, ss_hot) | line |
+| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 261.3 mV (ss_hot) | line |
+| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 307.4 mV (ss_hot) | line |
+| line step, rise 10 us after the fall | <= 350 mV | 260.9 mV (ss_hot) | line |
+| line step recoveries to 1% | <= 5 us | 4.36 us (rise, ss_hot) | line |
+| model's high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.476 to 1.487 | model |
 | en tied to vin, VIN ramped in 100 us, VOUT peak | <= 1.236 V | 1.2858 V (ff_hot), missed | vin_ramp |
 | TRTE forced on, phase margin | >= 45 deg | 67.7 deg | trte_loop |
 | TRTE forced on, gain margin | >= 8 dB | 11.3 dB | trte_loop |
@@ -173,10 +174,10 @@ From the same CI run. The load step is at VIN 1.8 V, and the line step at 1 mA.
 
 | corner | undershoot | overshoot | release recovery | line rise | line fall | line rise recovery |
 |---|---|---|---|---|---|---|
-| tt | 271.3 mV | 142.7 mV | 1.60 us | 150.3 mV | 101.5 mV | 3.19 us |
-| ss_cold | 231.0 mV | 123.3 mV | 1.94 us | 164.5 mV | 212.8 mV | 3.30 us |
-| ss_hot | 323.6 mV | 185.8 mV | 2.41 us | 204.5 mV | 164.4 mV | 4.10 us |
-| ff_hot | 309.8 mV | 164.1 mV | 1.39 us | 143.2 mV | 101.6 mV | 2.95 us |
+| tt | 271.3 mV | 142.7 mV | 1.60 us | 241.0 mV | 279.1 mV | 3.48 us |
+| ss_cold | 231.0 mV | 123.3 mV | 1.94 us | 250.2 mV | 280.4 mV | 3.58 us |
+| ss_hot | 323.6 mV | 185.8 mV | 2.41 us | 261.3 mV | 307.4 mV | 4.36 us |
+| ff_hot | 309.8 mV | 164.1 mV | 1.39 us | 230.5 mV | 276.4 mV | 3.24 us |
 
 Supply rejection at 1 mA from the psrr bench of the same run:
 
@@ -223,5 +224,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ngspice, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 PDK under
 `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list. The CI run above
-took 1051 s on 8 cores, 978 s of them in `signoff run signoff/funnel_sink.toml`, most of that
+took 1373 s on 8 cores, 1085 s of them in the spec check of `signoff run signoff/funnel_sink.toml`, most of that
 in the 385 static runs on the extracted core.
