@@ -208,3 +208,37 @@ low by as much.
 Fix: each extreme is searched from the foot of its edge, and a test puts the extremes
 0.3 us after the feet. The line rows are still met (307 mV at ss_hot on the fall, in a
 hand run of the line bench at the corners, against 350 mV).
+
+Model comparators fitted at the wrong overdrive
+-----------------------------------------------
+
+The first fit stepped the TRTE input of the edge deck to the largest copy current in the
+whole OTA table, 6.7 uA at VIN 1.8 V, which the copy reaches only with the pass gate near
+a rail. The comparator lags came out short, and the model's release recovery at tt was
+7.3% off for that reason rather than by its equations.
+
+Fix: the step goes to the copy at the top of the vfb sweep with the gate at its
+light-load voltage (about 2 uA), or to 1.25 times a threshold that the copy cannot reach.
+The error at tt is now 12.3%, against the 15% row.
+
+Light load read as the up-step
+------------------------------
+
+The model's transistor runs of the grid steps keep the step bench's start, where the load
+ramps from zero to its light value after start-up. With a light load of 1 mA that ramp
+was more than 1% of the step, so the step measure took it for the up-step and read the
+start-up as the light-load value.
+
+Fix: the model reads the transistor record from 60 us on, after the light load has
+ramped in. The specification's step reads the same figures as before.
+
+High threshold fault ended in an error at ff_hot
+------------------------------------------------
+
+With the sink comparator's threshold at 3 times the balanced copy, the release at
+ff_hot and VIN 1.8 V had not recovered to 1% by the end of the step bench's record, 28 us
+after the release. That run gave no figure, and the faults check counts an error as no
+catch, although the row failed with figures at the other three corners.
+
+Not mended yet: the step bench's record is to be lengthened after the release, which
+lengthens every step run of the sign-off. Both entries of the fault stand open.

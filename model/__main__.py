@@ -21,7 +21,7 @@ def model_step(values, vin, sink=True):
     figures, failures = step_figures(time, vout, load)
     if failures:
         raise ModelError("model step: " + "; ".join(failures))
-    return figures, time, vout
+    return figures, time, vout, load
 
 
 def bench(arguments):
@@ -36,8 +36,8 @@ def bench(arguments):
     values = parameters.load(path)
 
     # MODEL
-    figures, time, vout = model_step(values, vdd)
-    without, _, _ = model_step(values, vdd, sink=False)
+    figures, time, vout, load = model_step(values, vdd)
+    without = model_step(values, vdd, sink=False)[0]
     regulator = Regulator(values, vdd)
     levels = parameters.thresholds(values, vdd)
     _, _, balanced = regulator.static(1e-3)
@@ -46,7 +46,7 @@ def bench(arguments):
     transistor, step_time, step_vout, _ = blocks.transistor_step(simulator)
     error = abs(figures["release_us"] - transistor["release_us"]) / transistor["release_us"] * 100
 
-    write_waveforms(simulator.directory / "model_step.csv", time, vout)
+    write_waveforms(simulator.directory / "model_step.csv", time, vout, load)
     print_figure("recovery_us", figures["release_us"])
     print_figure("transistor_recovery_us", transistor["release_us"])
     print_figure("recovery_error_pct", error)
@@ -95,16 +95,16 @@ def points(arguments):
         print_figure(f"point{index}_release_error_pct", error)
 
 
-def write_waveforms(path, time, vout):
+def write_waveforms(path, time, vout, load):
     with open(path, "w") as handle:
-        handle.write("time_s,vout_v\n")
-        for t, v in zip(time, vout):
-            handle.write(f"{t:.9g},{v:.7g}\n")
+        handle.write("time_s,vout_v,load_a\n")
+        for t, v, i in zip(time, vout, load):
+            handle.write(f"{t:.9g},{v:.7g},{i:.7g}\n")
 
 
 def step(arguments):
     values = parameters.load(arguments.parameters)
-    figures, _, _ = model_step(values, arguments.vin, sink=not arguments.without_sink)
+    figures = model_step(values, arguments.vin, sink=not arguments.without_sink)[0]
     for name, value in figures.items():
         print_figure(name, value)
 

@@ -20,6 +20,7 @@ OTA_VSG = np.round(np.arange(0.0, 1.6 + 1e-9, 0.05), 6)
 TRTE_VSG = np.round(np.arange(0.0, 1.6 + 1e-9, 0.1), 6)
 PASS_VSG = np.round(np.arange(0.0, 1.6 + 1e-9, 0.02), 6)
 PASS_VSD = np.round(np.arange(0.0, 2.1 + 1e-9, 0.02), 6)
+CAP_POINTS = 17  # VSG 0 to 1.6 V in the foreach of pass.sp
 
 
 class SimulationError(Exception):
@@ -99,6 +100,8 @@ def pass_device(simulator):
     raw = Raw(folder / "pass_dc.raw")
     current = -grid(raw, "i(vsd)", PASS_VSG, PASS_VSD).T
     capacitance = echoed(log, "pass_ac", 3)
+    if len(capacitance) != CAP_POINTS:
+        raise SimulationError(f"the pass deck echoed {len(capacitance)} capacitance points, not {CAP_POINTS}")
     return {
         "vsg": PASS_VSG.tolist(),
         "vsd": PASS_VSD.tolist(),

@@ -330,9 +330,9 @@ def model_waveform(path):
         data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise PlotError(f"{path}: unreadable model waveform ({error})") from error
-    if data.shape[1] != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: not a time and VOUT table")
-    return data[:, 0], data[:, 1]
+    if data.shape[1] != 3 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: not a table of time, VOUT and load")
+    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def release_foot(time, load):
@@ -351,8 +351,7 @@ def plot_model(arguments):
     raw = open_raw(folder / "step" / "step.raw", "time")
     time, vout, load = raw.vector("time"), raw.vector("v(vout)"), raw.vector("i(vload)")
     transistor, _ = step_figures(time, vout, load)
-    model_time, model_vout = model_waveform(folder / "model_step.csv")
-    model_load = np.interp(model_time, [0, 5e-6, 6e-6, 26e-6, 27e-6, model_time[-1]], [1e-5, 1e-5, 1e-2, 1e-2, 1e-5, 1e-5])
+    model_time, model_vout, model_load = model_waveform(folder / "model_step.csv")
     model, _ = step_figures(model_time, model_vout, model_load)
     origin, model_origin = release_foot(time, load), release_foot(model_time, model_load)
 
