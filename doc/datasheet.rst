@@ -216,8 +216,8 @@ Typical performance curves
 .. figure:: figures/step_tt.png
    :width: 80%
 
-   Load step from 10 uA to 10 mA and back with 1 us edges, tt, VIN 1.8 V (load, VOUT,
-   pass gate and MN's current). The image names the run that made it.
+   Load step from 10 uA to 10 mA and back with 1 us edges, tt, VIN 1.8 V (load and
+   VOUT). The image names the run that made it.
 
 .. figure:: figures/line_tt.png
    :width: 80%
