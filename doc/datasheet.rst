@@ -339,10 +339,6 @@ Every open row stands in signoff's pending list of the project.
   1.236 V edge of the band. It stayed within the band at tt and ss_cold. The soft start
   is over before VIN gives the loop headroom, the gate is pulled down in dropout, and VOUT
   follows VIN past 1.2 V before the loop takes it back. This is not mended yet.
-- The planted fault of the sink's high threshold source fails the release row at tt,
-  ss_cold and ss_hot, but at ff_hot VOUT does not recover within the step bench's record,
-  so that run ends in an error, which signoff does not count as a catch. Both entries of
-  that fault stand open until the record is lengthened.
 - The model's release recovery is within 12.3% of the transistors at tt, but 16 to 36%
   slow at ss_hot and ff_hot and up to 23% slow on other load steps at tt
   (see the model notes).

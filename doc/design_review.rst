@@ -84,8 +84,11 @@ no part in it (cases A1 onwards).
    * - R10
      - A final value taken at the end of a short window reads a slow tail as settled.
      - serious
-     - Release recovery is measured to the settled 10 uA value taken before the up-step.
-     - ``tests/`` known-answer cases, including a slow linear tail
+     - Release recovery is measured to the settled 10 uA value taken before the up-step. A
+       release that has not settled by the end of a record running 20 us past the peak is
+       given as a lower bound (a miss), and a shorter record gives no figure.
+     - ``tests/`` known-answer cases, including a slow linear tail, a tail unsettled at the
+       end of the record and a record too short for a bound
    * - R11
      - The stability estimate left out pole splitting, so 20 pF of gate-to-vout capacitance gives
        under 50 degrees at ss_hot.

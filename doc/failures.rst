@@ -240,5 +240,26 @@ ff_hot and VIN 1.8 V had not recovered to 1% by the end of the step bench's reco
 after the release. That run gave no figure, and the faults check counts an error as no
 catch, although the row failed with figures at the other three corners.
 
-Not mended yet: the step bench's record is to be lengthened after the release, which
-lengthens every step run of the sign-off. Both entries of the fault stand open.
+Cause: a longer record does not help. Run to 400 us (`signoff sim ... step --corner ff_hot`
+on a copy with the fault's patch), VOUT never settles: with MN silent the pull-up and the
+OTA take turns, and VOUT swings from 1.07 to 1.31 V with a period of 3.48 us for as long as
+the record runs.
+
+Fix: the step measure gives a release that has not settled by the end of the record as a
+lower bound, the time from the peak to the record's last microsecond, with a note that
+says so, when the record runs at least 20 us past the peak (four times the
+specification's 5 us, so the bound can only miss). A shorter record still gives no
+figure. With the fault, ff_hot now reads 26.6 us, a miss, in that run.
+
+Layout builds side by side
+--------------------------
+
+The faults check builds the copies of the planted faults at once, each with `make
+layout`. In one CI run the feedforward-cap copy's build stopped with an error, and that
+fault counted as not caught. Three draws started together here failed in three of nine
+tries: the kit's PCell library writes preprocessed copies of its modules under fixed
+names in the temporary folder and deletes them after loading, so one draw deleted the
+files of another.
+
+Fix: draw.py gives the kit a temporary folder of its own for each draw. Fifteen draws,
+three at a time, then all passed.

@@ -188,8 +188,9 @@ Planted faults
    * - high_threshold, high_threshold_model
      - XMT3, the sink comparator's threshold source, drawn at 6 pbias units (3 times the
        balanced copy) instead of 3
-     - release_recovery (8.17 us at tt, 6.88 ss_cold, 8.39 ss_hot, no recovery in the
-       record at ff_hot) and model_high_threshold
+     - release_recovery (8.17 us at tt, 6.88 ss_cold, 8.39 ss_hot; at ff_hot VOUT swings
+       from 1.07 to 1.31 V for the rest of the record, read as a lower bound of 26.6 us)
+       and model_high_threshold (2.97 at tt and at ff_hot)
    * - feedforward_cap
      - the units of Cff_g drawn 10 um wide instead of 30 um (Cff_g at a third)
      - undershoot at ss_hot (357.2 mV against 350)
@@ -197,6 +198,9 @@ Planted faults
 With the high threshold fault the model bench at tt fitted a high threshold of
 2.97 times the balanced copy and printed a release of 5.26 us on the model and
 8.17 us on the transistors, against 1.80 and 1.60 us without it (``signoff sim signoff/funnel_sink.toml model --corner tt`` on a patched copy).
+At ff_hot the same bench on the patched copy (``signoff sim signoff/funnel_sink.toml model
+--corner ff_hot``) fitted 2.97 again; its transistor step did not settle, so that run
+gives the transistor release only as a lower bound (26.6 us) and prints no model error.
 
 Cc at a third of its value, the first candidate for the second fault, fails no row. The
 loop bench at every corner, load and VIN gave a phase margin of at least 53.2 degrees

@@ -1,5 +1,14 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes preprocessed copies of its modules under fixed names in the
+# temporary folder and removes them after loading, so two draws side by side (the copies of
+# the planted faults are built at once) delete each other's files. Each draw has its own folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="funnel-sink-draw-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python", KIT + "/sg13g2_pycell_lib"]

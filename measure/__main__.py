@@ -30,7 +30,10 @@ def step(arguments):
     time = raw.vector("time")
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{raw.path}: time runs backwards")
-    return step_figures(time, raw.vector(arguments.vout), raw.vector(arguments.load))
+    figures, failures, notes = step_figures(time, raw.vector(arguments.vout), raw.vector(arguments.load))
+    for note in notes:
+        print(f"measure step: note: {note}", file=sys.stderr)
+    return figures, failures
 
 
 def line(arguments):

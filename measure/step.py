@@ -7,6 +7,10 @@ BAND = 0.01  # of the final value
 WINDOW = 1e-6  # s
 LIGHT_FLATNESS = 1e-3  # V
 HEAVY_FLATNESS = 1e-3  # of the heavy-load value
+# A release that has not settled by the end of the record is given as a lower bound, the time
+# from the peak to the last window of the record, when the record runs on this long after the
+# peak: four times the specification's 5 us, so such a bound is always a miss, never a pass.
+BOUND_RECORD = 20e-6  # s
 
 
 def crossing(t, y, k, level):
@@ -91,10 +95,12 @@ def band_entry(t, v, start, stop, final, fraction=BAND):
 
 
 def step_figures(t, vout, load):
-    """Figures that could be measured, and the reasons for those that could not."""
+    """Figures that could be measured, the reasons for those that could not, and notes on
+    figures that are bounds rather than readings."""
     up, up_foot, release, release_foot = load_edges(t, load)
     figures = {}
     failures = []
+    notes = []
 
     # LIGHT LOAD
     # The light-load value before the up-step is the final value of the release,
@@ -121,7 +127,14 @@ def step_figures(t, vout, load):
                 )
             figures["release_us"] = (settled - time_peak) * 1e6
         except MeasureError as error:
-            failures.append(f"release_us: {error}")
+            if t[-1] - time_peak >= BOUND_RECORD:
+                figures["release_us"] = (t[-1] - WINDOW - time_peak) * 1e6
+                notes.append(
+                    f"release_us: {error}; the figure is the time from the peak to the record's "
+                    f"last {WINDOW * 1e6:g} us, a lower bound"
+                )
+            else:
+                failures.append(f"release_us: {error}")
 
     # RISE
     try:
@@ -133,6 +146,8 @@ def step_figures(t, vout, load):
 
     if "rise_us" in figures and "release_us" in figures:
         figures["mean_recovery_us"] = (figures["rise_us"] + figures["release_us"]) / 2
+        if any(note.startswith("release_us") for note in notes):
+            notes.append("mean_recovery_us: a lower bound, as release_us is")
     else:
         failures.append("mean_recovery_us: needs rise_us and release_us")
-    return figures, failures
+    return figures, failures, notes

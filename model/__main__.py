@@ -18,9 +18,11 @@ def print_figure(name, value):
 
 def model_step(values, vin, sink=True):
     time, vout, load = pulse(values, vin, SPEC_STEP["light"], SPEC_STEP["heavy"], SPEC_STEP["edge"], sink)
-    figures, failures = step_figures(time, vout, load)
+    figures, failures, notes = step_figures(time, vout, load)
     if failures:
         raise ModelError("model step: " + "; ".join(failures))
+    for note in notes:
+        print(f"model step: note: {note}", file=sys.stderr)
     return figures, time, vout, load
 
 
@@ -43,13 +45,18 @@ def bench(arguments):
     _, _, balanced = regulator.static(1e-3)
 
     # TRANSISTORS
-    transistor, step_time, step_vout, _ = blocks.transistor_step(simulator)
+    transistor, notes, step_time, step_vout, _ = blocks.transistor_step(simulator)
+    bounded = any(note.startswith("release_us") for note in notes)
     error = abs(figures["release_us"] - transistor["release_us"]) / transistor["release_us"] * 100
 
     write_waveforms(simulator.directory / "model_step.csv", time, vout, load)
     print_figure("recovery_us", figures["release_us"])
     print_figure("transistor_recovery_us", transistor["release_us"])
-    print_figure("recovery_error_pct", error)
+    if bounded:
+        print("model: recovery_error_pct is not given, as the transistor release is only a lower bound",
+              file=sys.stderr)
+    else:
+        print_figure("recovery_error_pct", error)
     print_figure("overshoot_mv", figures["overshoot_mv"])
     print_figure("transistor_overshoot_mv", transistor["overshoot_mv"])
     print_figure("undershoot_mv", figures["undershoot_mv"])
@@ -78,16 +85,21 @@ def points(arguments):
 
     def transistors(index):
         vin, light, heavy = GRID_POINTS[index]
-        return blocks.transistor_step(simulator, vin, light, heavy, name=f"point{index + 1}")[0]
+        figures, notes = blocks.transistor_step(simulator, vin, light, heavy, name=f"point{index + 1}")[:2]
+        if any(note.startswith("release_us") for note in notes):
+            raise blocks.SimulationError(f"point {index + 1}: the transistor release is only a lower bound")
+        return figures
 
     with ThreadPoolExecutor(max_workers=len(GRID_POINTS)) as pool:
         measured = list(pool.map(transistors, range(len(GRID_POINTS))))
 
     for index, ((vin, light, heavy), transistor) in enumerate(zip(GRID_POINTS, measured), start=1):
         time, vout, load = pulse(values, vin, light, heavy, SPEC_STEP["edge"])
-        model, failures = step_figures(time, vout, load)
+        model, failures, notes = step_figures(time, vout, load)
         if failures:
             raise ModelError(f"point {index}: " + "; ".join(failures))
+        for note in notes:
+            print(f"point {index}: note: {note}", file=sys.stderr)
         for name in ("undershoot_mv", "overshoot_mv", "rise_us", "release_us"):
             print_figure(f"point{index}_{name}", model[name])
             print_figure(f"point{index}_transistor_{name}", transistor[name])

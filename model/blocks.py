@@ -1,5 +1,6 @@
 import os
 import re
+import sys
 import subprocess
 from pathlib import Path
 
@@ -200,7 +201,9 @@ def transistor_step(simulator, vin=None, light=None, heavy=None, name="step"):
     time = raw.vector("time")
     kept = time >= RECORD_START
     time, vout, load = time[kept], raw.vector("v(vout)")[kept], raw.vector("i(vload)")[kept]
-    figures, failures = step_figures(time, vout, load)
+    figures, failures, notes = step_figures(time, vout, load)
     if failures:
         raise SimulationError(f"transistor step {name}: " + "; ".join(failures))
-    return figures, time, vout, load
+    for note in notes:
+        print(f"transistor step {name}: note: {note}", file=sys.stderr)
+    return figures, notes, time, vout, load

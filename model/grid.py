@@ -62,9 +62,10 @@ def point(task):
     result = {"corner": values["corner"], "vin": vin, "light": light, "heavy": heavy}
     try:
         time, vout, load = pulse(values, vin, light, heavy, EDGE)
-        figures, failures = step_figures(time, vout, load)
+        figures, failures, notes = step_figures(time, vout, load)
         result.update(figures)
         result["failures"] = failures
+        result["notes"] = notes
     except (ModelError, MeasureError) as error:
         result["failures"] = [str(error)]
     return result

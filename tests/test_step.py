@@ -23,7 +23,7 @@ def measure(folder):
     """Figures from the command, checked against the functions on the same file."""
     code, printed, diagnostics = run_measure("step", signoff_dir=folder)
     raw = Raw(folder / "step.raw")
-    figures, failures = step_figures(raw.vector("time"), raw.vector("v(vout)"), raw.vector("i(vload)"))
+    figures, failures, _ = step_figures(raw.vector("time"), raw.vector("v(vout)"), raw.vector("i(vload)"))
     assert printed == pytest.approx(figures, rel=1e-5)
     assert (code != 0) == bool(failures), diagnostics
     return code, printed
@@ -140,7 +140,22 @@ def test_release_tail_sets_recovery(tmp_path):
 @pytest.mark.parametrize("slope", [0.0, 965.5], ids=["never", "last_half_microsecond"])
 def test_release_tail_unsettled_at_end(tmp_path, slope):
     # With a slope of 965.5 V/s VOUT enters the band 0.5 us before the end of the record.
-    simulate("step.sp", tmp_path, ["step.raw"], tail=0.04, tailslope=slope)
+    # The record runs 29.5 us past the peak, so the release is given as a lower bound: the
+    # time from the peak to the record's last microsecond, with a note that says so.
+    deck = simulate("step.sp", tmp_path, ["step.raw"], tail=0.04, tailslope=slope)
+    code, printed, diagnostics = run_measure("step", signoff_dir=tmp_path)
+    assert code == 0, diagnostics
+    bound = (deck["tstop"] - 1e-6 - deck["trel"] - deck["tramp"]) * 1e6
+    assert close(printed["release_us"], bound)
+    assert printed["release_us"] > 5
+    assert "lower bound" in diagnostics
+    assert close(printed["mean_recovery_us"], (printed["rise_us"] + printed["release_us"]) / 2)
+
+
+def test_release_unsettled_in_short_record(tmp_path):
+    # A record that ends 14.5 us after the peak is too short for a bound that is sure to
+    # exceed the specification's 5 us, so the release is not measured.
+    simulate("step.sp", tmp_path, ["step.raw"], tail=0.04, tailslope=0.0, tstop=55e-6)
     code, figures = measure(tmp_path)
     assert code != 0
     assert "release_us" not in figures

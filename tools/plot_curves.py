@@ -103,8 +103,8 @@ def plot_step(arguments):
     """(a) Load step 10 uA to 10 mA and back with 1 us edges: load current and VOUT."""
     raw = open_raw(arguments.raw[0], "time")
     time, vout, load = raw.vector("time"), raw.vector("v(vout)"), raw.vector("i(vload)")
-    figures, failures = step_figures(time, vout, load)
-    for failure in failures:
+    figures, failures, notes = step_figures(time, vout, load)
+    for failure in failures + notes:
         print(f"plot_curves step: {failure}", file=sys.stderr)
     shown = (time * 1e6 >= STEP_WINDOW_US[0]) & (time * 1e6 <= STEP_WINDOW_US[1])
 
@@ -350,9 +350,9 @@ def plot_model(arguments):
     folder = Path(arguments.raw[0])
     raw = open_raw(folder / "step" / "step.raw", "time")
     time, vout, load = raw.vector("time"), raw.vector("v(vout)"), raw.vector("i(vload)")
-    transistor, _ = step_figures(time, vout, load)
+    transistor = step_figures(time, vout, load)[0]
     model_time, model_vout, model_load = model_waveform(folder / "model_step.csv")
-    model, _ = step_figures(model_time, model_vout, model_load)
+    model = step_figures(model_time, model_vout, model_load)[0]
     origin, model_origin = release_foot(time, load), release_foot(model_time, model_load)
 
     fig, (axis,) = figure(1)
