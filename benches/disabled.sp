@@ -16,7 +16,7 @@ Ren 0 en 1k
 * vout pin, which carries MN's drain alone, because an extracted fs_trte keeps no device
 * names to probe.
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xsoft vref 0 disable vref_soft vout fs_softstart
+Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
 Vmn vout sink 0

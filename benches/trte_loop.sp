@@ -15,7 +15,7 @@ Ren vin en 1k
 
 * REGULATOR WITH THE PASS DEVICE OFF
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xsoft vref 0 disable vref_soft vout fs_softstart
+Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
 Vmn vout sink 0

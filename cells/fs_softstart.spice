@@ -1,11 +1,22 @@
-.subckt fs_softstart vref vss disable vref_soft vout
+.subckt fs_softstart vref vss disable vref_soft vout vin nbias
 
 * REFERENCE FILTER
 XR vref vref_soft vss rhigh w=0.5u l=735u b=0    ; 2 MOhm
-XC vref_soft vss cap_cmim w=32u l=32u    ; 1.5 pF, tau 3 us, so VOUT settles within 3% in about 10 us
+XC vref_soft vss cap_cmim w=52u l=52u    ; 4 pF, tau 8 us, so a 100 us VIN ramp does not leave the loop in dropout; VOUT within 3% in about 28 us
 
 * DISCHARGE
 XMD vref_soft disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; rated length, empties the filter while disabled
+
+* VIN RAMP COMPENSATION
+* While VIN rises the pass gate must follow it, and the OTA charges the gate's 30 pF to
+* VOUT with about 1 uA at 33 mV/us, which it draws from an input offset of 35 mV at ss_hot.
+* XCR's current, mirrored out of vref_soft through the filter's 2 MOhm, lowers the target
+* by about as much for as long as VIN rises. XMRL caps it at a tenth of an nbias unit, so
+* a VIN step of 1.5 V in 1 us moves vref_soft by under 3 mV.
+XCR vin ramp cap_cmim w=10u l=10u    ; 0.16 pF, 5 nA at 33 mV/us
+XMRD ramp ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; diode for XCR's current
+XMRM lim ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1:1 mirror
+XMRL vref_soft nbias lim vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; W/L a tenth of the nbias unit, limits the mirror to about 10 nA
 
 * OUTPUT DISCHARGE
 * While disabled VOUT is held at vss, because a VIN ramp lifts the gate and couples
@@ -15,4 +26,5 @@ XMOD vout disable vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.3
 * ESTIMATED WIRE LOADS
 Cvref_soft vref_soft vss 5f
 Cvout vout vss 20f
+Cramp ramp vss 2f
 .ends fs_softstart

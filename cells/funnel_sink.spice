@@ -1,6 +1,6 @@
 .subckt funnel_sink vin vss vout vref ibias en
 Xbias vin vss ibias en enable disable nbias pbias fs_bias
-Xsoft vref vss disable vref_soft vout fs_softstart
+Xsoft vref vss disable vref_soft vout vin nbias fs_softstart
 Xota vin vss vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin vss vout gate trte_in nbias pbias disable fs_trte
 Xcomp vout gate trte_in vss fs_comp

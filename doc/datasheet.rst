@@ -55,7 +55,8 @@ Block diagram
      - enable buffer, nbias and pbias rails, ready detector
      - schematic with estimated wire loads
    * - fs_softstart
-     - reference filter emptied while disabled, VOUT discharge while disabled
+     - reference filter emptied while disabled, VIN ramp compensation, VOUT discharge while
+       disabled
      - schematic with estimated wire loads
    * - fs_ota
      - five-transistor OTA with a 4 uA tail, copy device, gate pull-up while disabled
@@ -105,7 +106,7 @@ Pins
      - input
      - 1.0 V
      - Reference from a bandgap buffer. The testbenches drive it through 10 kOhm with 1 pF
-       to vss. It enters the OTA through the 2 MOhm and 1.5 pF soft-start filter and draws
+       to vss. It enters the OTA through the 2 MOhm and 4 pF soft-start filter and draws
        no DC current while enabled. While disabled the filter is emptied, so the pin sees
        2 MOhm to vss.
    * - ibias
@@ -320,8 +321,12 @@ While en is low, fs_bias cuts nbias and pbias, fs_ota pulls the pass gate to vin
 soft-start filter and VOUT are held at vss, and fs_trte holds each comparator node at its
 rail. VIN then draws leakage only. When en rises, enable is asserted once pbias carries
 about 60% of its current, and the hold switches release. The reference reaches the OTA
-through the soft-start filter with a time constant of about 3 us, so VOUT approaches
-1.2 V from below.
+through the soft-start filter with a time constant of about 8 us, so VOUT approaches
+1.2 V from below. The time constant is long enough that, with en tied to vin, a VIN ramp
+of 100 us does not leave the loop in dropout after the soft start. While VIN rises, the
+pass gate must rise with it, and the OTA needs an input offset to drive it; a capacitor
+from vin whose current is mirrored out of the filter (at most 10 nA) lowers the target by
+about as much, so VOUT stays in its band during the ramp.
 
 Known limitations
 -----------------
@@ -334,11 +339,6 @@ Every open row stands in signoff's pending list of the project.
   conducts near VIN 0.65 V, before the enable logic has the supply to hold its gate. A
   stronger gate pull-up, a capacitor from vin to disable and larger discharge switches
   were tried and recorded without success. Only the case with en tied to vin was run.
-- With en tied to vin, reference and bias present and VIN ramped from 0 to 3.3 V in
-  100 us at 1 mA, VOUT peaked at 1.242 V at ss_hot and 1.286 V at ff_hot, above the
-  1.236 V edge of the band. It stayed within the band at tt and ss_cold. The soft start
-  is over before VIN gives the loop headroom, the gate is pulled down in dropout, and VOUT
-  follows VIN past 1.2 V before the loop takes it back. This is not mended yet.
 - The model's release recovery is within 12.3% of the transistors at tt, but 16 to 36%
   slow at ss_hot and ff_hot and up to 23% slow on other load steps at tt
   (see the model notes).

@@ -131,7 +131,7 @@ no part in it (cases A1 onwards).
      - Start-up from enable at VIN 3.3 V and 1 mA. The low side sees no copy current, pulls the
        gate until VOUT has passed 1.2 V and VOUT peaks at 1.25 to 1.38 V, above the band.
      - serious
-     - fs_softstart filters the reference into the OTA (2 MOhm, 1.5 pF) and empties the filter
+     - fs_softstart filters the reference into the OTA (2 MOhm, 4 pF) and empties the filter
        while disabled, so VOUT approaches its target from below.
      - ``startup_peak`` on the static bench at the static rows' conditions (4 corners, both VIN,
        3 loads, 16 seeds); ``startup`` for the longer start-up
@@ -182,8 +182,11 @@ no part in it (cases A1 onwards).
        100 us at ff_hot): VOUT follows VIN up to 1.30 V, because the soft start is over before
        VIN gives the loop headroom. The circuit before the soft start did the same.
      - minor
-     - None yet. It stands in ``signoff/pending`` with its figure.
-     - ``vin_ramp_overshoot`` on the vin_ramp bench (missed at ss_hot and ff_hot)
+     - The soft start's time constant is 8 us, so a 100 us ramp no longer leaves the loop in
+       dropout after it, and a capacitor from vin mirrored out of vref_soft (capped at
+       10 nA) lowers the target by the OTA's offset while VIN rises. Peaks 1.2027 to
+       1.226 V over the corners (see the design failures).
+     - ``vin_ramp_overshoot`` on the vin_ramp bench at every corner
    * - A7
      - Release recovery at ss_hot over mismatch: 2 of 16 seeds recovered in just over 5 us
        (5.07 us worst) in the circuit of A1.

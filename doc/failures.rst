@@ -263,3 +263,46 @@ files of another.
 
 Fix: draw.py gives the kit a temporary folder of its own for each draw. Fifteen draws,
 three at a time, then all passed.
+
+VOUT rose above the band on a slow VIN ramp
+-------------------------------------------
+
+With en tied to vin, reference and bias present and VIN ramped from 0 to 3.3 V in 100 us
+at 1 mA, VOUT peaked at 1.286 V at ff_hot and 1.242 V at ss_hot, against 1.236 V. Two
+causes were read off the waveforms (``signoff sim signoff/funnel_sink.toml vin_ramp
+--corner ff_hot`` and ``--corner ss_hot``, with the gate, vref_soft and vfb saved):
+
+- At ff_hot the soft start was over (time constant 3 us) while VIN still left the loop in
+  dropout. The gate sat at vss, and when VIN gave headroom VOUT followed it past 1.2 V
+  until the OTA and the window's pull-up took the gate back: the 1.286 V peak at 40 us.
+- At every corner, while VIN rises at 33 mV/us, the gate must rise with it, and the OTA
+  charges the gate's 30 pF to VOUT with about 1 uA. It draws that current from an input
+  offset: vfb stood 35 mV above vref_soft at ss_hot and 28 mV at ff_hot for the whole
+  ramp, so VOUT stood at 1.242 and 1.233 V.
+
+Attempts, each run at ss_hot and ff_hot with ``--samples 0``:
+
+1. The soft start's capacitor from 1.5 to 4 pF (time constant 8 us). The dropout peak went:
+   ff_hot 1.2327 V, met. ss_hot 1.239 V, still missed, as the OTA's offset remained.
+2. With it, 1 pF from vin to vfb, injecting C dVIN/dt into the divider's 250 kOhm, and
+   5.4 pF across the divider's top unit so that the divider stays 5/6 at every frequency.
+   Ramp 1.227 V at both corners, phase margin unchanged (63.3 deg at ff_hot, 10 uA, 3.3 V),
+   but the divider then held a sixth of each VIN step for 1.65 us: line rise recovery
+   8.26 us at ss_hot against 5 us. With half of both (0.5 and 2.7 pF): 1.2332 V, and line
+   fall recovery 5.80 us, still missed.
+3. The 1 pF from vin to vfb alone. Ramp 1.227 V and every line row better (229.5, 285.9 and
+   229.8 mV, recoveries 4.17 us at ss_hot), but the pole it leaves at vfb, near 580 kHz,
+   slowed the load step: undershoot 344.7 mV at ss_hot (350 mV row), release 2.43 us at
+   tt (the model's error rose to 25.8% against 15%), TRTE loop phase margin 45.07 deg at
+   ff_hot (45 deg row), and 49.1 deg on the main loop at ss_cold.
+
+Fix: the offset is taken out of the reference, outside the loop. In fs_softstart a
+0.16 pF capacitor from vin feeds a diode, and its 1:1 mirror draws about 5 nA out of
+vref_soft through the filter's 2 MOhm while VIN rises at 33 mV/us, lowering the target by
+about 10 mV. A series NMOS at a tenth of an nbias unit caps that current at about 10 nA,
+so a VIN step of 1.5 V in 1 us moves vref_soft by under 3 mV. With attempt 1 kept, the
+ramp peaks at 1.2213 V (tt), 1.2027 (ss_cold), 1.226 (ss_hot) and 1.2259 (ff_hot). The
+line rows at ss_hot read 260.8, 306.7 and 260.9 mV with recoveries of 3.76, 3.31 and
+3.85 us, and the release at tt 1.65 us (model error 9.3%). The cost is the slower soft
+start: start-up at ss_cold, 10 mA and VIN 3.3 V takes 74.0 us instead of about 42 us,
+against the 100 us row and over the plan's 50 us target.

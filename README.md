@@ -48,7 +48,7 @@ only connects them.
 | block | contents | view in sign-off |
 |---|---|---|
 | fs_bias | enable buffer, nbias and pbias rails, ready detector | schematic with wire loads |
-| fs_softstart | reference filter emptied while disabled, VOUT discharge while disabled | schematic with wire loads |
+| fs_softstart | reference filter emptied while disabled, VIN ramp compensation, VOUT discharge while disabled | schematic with wire loads |
 | fs_ota | five-transistor OTA, copy device, gate pull-up while disabled | drawn, extracted |
 | fs_trte | copy mirror, window comparators, MN, gate pull-up and pull-down, VIN edge boost, holds | drawn, extracted |
 | fs_comp | Miller Cc with rppd Rz, Cff_g, Cff_t | drawn, extracted |
@@ -65,7 +65,10 @@ sinks 16 times its current from the gate.
 
 The reference enters the OTA through fs_softstart, whose filter is held empty while the
 regulator is disabled. VOUT then approaches 1.2 V from below at start-up with a time
-constant of about 3 us.
+constant of about 8 us, long enough that a VIN ramp of 100 us does not leave the loop in
+dropout after the soft start. While VIN rises, a small capacitor from vin, mirrored out of
+the filter and capped at 10 nA, lowers the target by the input offset that the OTA needs
+to move the pass gate with VIN.
 
 The benches are plain ngspice decks in `benches/`, and `measure/` computes recovery,
 excursion, dropout, loop margins and the static figures from the raw files that the decks
