@@ -29,13 +29,13 @@ Xcout vout 0 fs_cout
 * LOAD
 * The light load ramps in after start-up, because a current source on an unpowered output would pull it below ground.
 Vload vout load 0
-Iload load 0 pwl(0 0 10u 0 11u 10u 80u 10u 81u 10m 101u 10m 102u 10u)
+Iload load 0 pwl(0 0 10u 0 11u 10u 130u 10u 131u 10m 151u 10m 152u 10u)
 
 .save v(vout) i(vload) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.lo)
 .save i(vmn)
 
 .control
-tran 10n 130u 0 10n
+tran 10n 180u 0 10n
 write step.raw
 .endc
 .end

@@ -328,6 +328,13 @@ pass gate must rise with it, and the OTA needs an input offset to drive it; a ca
 from vin whose current is mirrored out of the filter (at most 10 nA) lowers the target by
 about as much, so VOUT stays in its band during the ramp.
 
+When the hold switches release, the gate falls before the OTA's input pair has headroom,
+and VOUT jumps to about 0.85 V (tt, 1 mA, VIN 1.8 V), ahead of the soft-start target. Until
+the target passes it, the window's high side and MN pull VOUT back and the low side lets
+it rise again, a ripple of about 50 mV for some 8 us in the start-up curve, and VOUT
+then follows the target. The start-up rows hold the time to the band and the peak, not
+this ripple.
+
 Known limitations
 -----------------
 

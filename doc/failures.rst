@@ -306,3 +306,17 @@ line rows at ss_hot read 260.8, 306.7 and 260.9 mV with recoveries of 3.76, 3.31
 3.85 us, and the release at tt 1.65 us (model error 9.3%). The cost is the slower soft
 start: start-up at ss_cold, 10 mA and VIN 3.3 V takes 74.0 us instead of about 42 us,
 against the 100 us row and over the plan's 50 us target.
+
+Load step before the slower start-up had settled
+------------------------------------------------
+
+With the soft start at 8 us, the model bench at ss_cold stopped on its transistor step:
+VOUT still moved 1.576 mV in the microsecond before the up-step at 80 us, more than the
+step measure's 1 mV, so the light-load value was not settled and no figure came out
+(``make model-grid``). Start-up at ss_cold had grown to about 74 us.
+
+Fix: the step bench raises the load at 130 us and releases it at 151 us, with the record
+to 180 us, so the release keeps its 29 us of record. The step at ss_cold then reads
+(``signoff sim signoff/funnel_sink.toml step --corner ss_cold --at vdd=1.8``) an
+undershoot of 230.9 mV and a release of 1.95 us, and the model bench there gives an error
+of 5.1%.

@@ -81,26 +81,26 @@ Specification step, from ``make model-grid`` (``signoff sim signoff/funnel_sink.
      - undershoot, model / transistors (mV)
    * - tt (1.8 V)
      - 1.80
-     - 1.60
-     - 12.3
-     - 152 / 143
+     - 1.58
+     - 13.9
+     - 152 / 142
      - 211 / 271
    * - ss_cold (1.6 V)
      - 2.04
-     - 1.93
-     - 5.7
+     - 1.94
+     - 5.1
      - 135 / 125
      - 175 / 232
    * - ss_hot (1.6 V)
      - 2.81
-     - 2.41
-     - 16.3
+     - 2.39
+     - 17.4
      - 196 / 189
      - 256 / 324
    * - ff_hot (3.3 V)
      - 2.00
-     - 1.47
-     - 35.7
+     - 1.46
+     - 37.0
      - 164 / 161
      - 243 / 306
 
@@ -119,22 +119,22 @@ same run:
      - undershoot, model / transistors (mV)
    * - 3.3 V, 10 uA to 1 mA
      - 1.87 / 1.51
-     - 23.3
-     - 88 / 125
+     - 24.0
+     - 88 / 124
      - 122 / 141
    * - 1.6 V, 100 uA to 3 mA
-     - 2.05 / 1.72
-     - 18.8
-     - 87 / 114
+     - 2.05 / 1.71
+     - 19.4
+     - 87 / 113
      - 105 / 125
    * - 2.5 V, 1 mA to 10 mA
-     - 2.53 / 2.12
-     - 19.3
-     - 88 / 113
+     - 2.53 / 2.10
+     - 20.4
+     - 88 / 112
      - 99 / 128
 
-The model is slow on the release by 6 to 23% at the specification's step and the three
-grid steps, except at ff_hot and VIN 3.3 V (36%), and it gives 13 to 30% less undershoot
+The model is slow on the release by 5 to 24% at the specification's step and the three
+grid steps, except at ff_hot and VIN 3.3 V (37%), and it gives 13 to 30% less undershoot
 everywhere. Each comparator's lag is fitted at one overdrive (the copy's largest value at
 the typical gate voltage), while the comparator nodes of the transistors slew faster at a
 larger one, and the OTA has no internal pole in the model. The grid's undershoots are
@@ -168,11 +168,11 @@ At tt, VIN 1.8 V, release from 10 mA to 10 uA in 1 us:
      - 1.80
      - 5.19
    * - transistors (``make without-trte``, patches/no_sink.patch on a copy, drawn and extracted)
-     - 1.60
-     - 7.83
+     - 1.58
+     - 7.91
 
 The window's pull-up still acts in both runs without the sink. On the transistors the
-overshoot grew from 143 to 242 mV and the undershoot did not change (271 mV). The model
+overshoot grew from 142 to 242 mV and the undershoot did not change (271 mV). The model
 recovers sooner than the transistors without the sink because its pull-up lets go as the
 copy falls, while the divider's 0.67 uA and the light load alone discharge Cout.
 
@@ -188,7 +188,7 @@ Planted faults
    * - high_threshold, high_threshold_model
      - XMT3, the sink comparator's threshold source, drawn at 6 pbias units (3 times the
        balanced copy) instead of 3
-     - release_recovery (8.17 us at tt, 6.88 ss_cold, 8.39 ss_hot; at ff_hot VOUT swings
+     - release_recovery (8.25 us at tt, 6.90 ss_cold, 8.39 ss_hot; at ff_hot VOUT swings
        from 1.07 to 1.31 V for the rest of the record, read as a lower bound of 26.6 us)
        and model_high_threshold (2.97 at tt and at ff_hot)
    * - feedforward_cap
@@ -197,7 +197,7 @@ Planted faults
 
 With the high threshold fault the model bench at tt fitted a high threshold of
 2.97 times the balanced copy and printed a release of 5.26 us on the model and
-8.17 us on the transistors, against 1.80 and 1.60 us without it (``signoff sim signoff/funnel_sink.toml model --corner tt`` on a patched copy).
+8.25 us on the transistors, against 1.80 and 1.58 us without it (``signoff sim signoff/funnel_sink.toml model --corner tt`` on a patched copy).
 At ff_hot the same bench on the patched copy (``signoff sim signoff/funnel_sink.toml model
 --corner ff_hot``) fitted 2.97 again; its transistor step did not settle, so that run
 gives the transistor release only as a lower bound (26.6 us) and prints no model error.

@@ -173,7 +173,7 @@ def trte_edges(simulator, vin, rest, high, vsg):
 
 # TRANSISTOR STEP
 
-SPEC_LOAD = "Iload load 0 pwl(0 0 10u 0 11u 10u 80u 10u 81u 10m 101u 10m 102u 10u)"
+SPEC_LOAD = "Iload load 0 pwl(0 0 10u 0 11u 10u 130u 10u 131u 10m 151u 10m 152u 10u)"
 SPEC_SUPPLY = "Vin vin 0 {vdd}"
 RECORD_START = 60e-6
 
@@ -190,8 +190,8 @@ def transistor_step(simulator, vin=None, light=None, heavy=None, name="step"):
             if text.count(line) != 1:
                 raise SimulationError(f"{STEP_BENCH} no longer holds {line!r} once")
         text = text.replace(SPEC_SUPPLY, f"Vin vin 0 {vin:g}")
-        text = text.replace(SPEC_LOAD, f"Iload load 0 pwl(0 0 10u 0 11u {light:g} 80u {light:g} 81u {heavy:g} "
-                                       f"101u {heavy:g} 102u {light:g})")
+        text = text.replace(SPEC_LOAD, f"Iload load 0 pwl(0 0 10u 0 11u {light:g} 130u {light:g} 131u {heavy:g} "
+                                       f"151u {heavy:g} 152u {light:g})")
     lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
     folder, _ = simulator.run(name, "\n".join(lines))
     raw = Raw(folder / "step.raw")

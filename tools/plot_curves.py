@@ -20,7 +20,7 @@ VIEW = "extracted core (fs_ota, fs_trte, fs_comp), other blocks schematic"
 SIZE = (6, 3.5)  # in
 DPI = 100
 LINE = 1.0
-STEP_WINDOW_US = (75, 130)
+STEP_WINDOW_US = (125, 180)
 LINE_WINDOW_US = (95, 190)
 STARTUP_WINDOW_US = (0, 80)
 
