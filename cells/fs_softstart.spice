@@ -17,6 +17,11 @@ XCR vin ramp cap_cmim w=10u l=10u    ; 0.16 pF, 5 nA at 33 mV/us
 XMRD ramp ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; diode for XCR's current
 XMRM lim ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1:1 mirror
 XMRL vref_soft nbias lim vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; W/L a tenth of the nbias unit, limits the mirror to about 10 nA
+* While disabled nbias is cut, and lim and ramp would be held by leakage alone. With them
+* free, the disabled operating point of two mismatch seeds in sixteen at ss_cold did not
+* converge, so both are held at vss.
+XMRH lim disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; rated length, holds lim while disabled
+XMRG ramp disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; rated length, holds ramp while disabled
 
 * OUTPUT DISCHARGE
 * While disabled VOUT is held at vss, because a VIN ramp lifts the gate and couples

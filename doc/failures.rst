@@ -320,3 +320,18 @@ to 180 us, so the release keeps its 29 us of record. The step at ss_cold then re
 (``signoff sim signoff/funnel_sink.toml step --corner ss_cold --at vdd=1.8``) an
 undershoot of 230.9 mV and a release of 1.95 us, and the model bench there gives an error
 of 5.1%.
+
+Operating point lost with the VIN ramp compensation
+---------------------------------------------------
+
+The first CI run with the VIN ramp compensation gave no value for 3 of 384 static runs
+(ss_cold, VIN 3.3 V, one mismatch seed at every load) and for the tied-enable run at
+ff_hot: the disabled operating point did not converge, every node reading NaN, and a
+transient stopped with 'timestep too small'. While disabled, nbias is cut, so the
+mirror's output node (lim) and its diode node (ramp) were held by leakage alone. Taking
+out any one of the capacitor, the mirror or the limiter made the failing seeds converge
+(ngspice run by hand on the decks signoff wrote), which points at those free nodes rather
+than at one device.
+
+Fix: two switches on disable hold lim and ramp at vss while disabled, beside the other
+holds of the design. The failing seeds then converged.

@@ -61,7 +61,9 @@ back, and stops with an error if any run fails.
 The bench then runs the step bench of the locked rows (benches/step.sp, 10 uA to 10 mA and
 back with 1 us edges) on the same netlist, reads both waveforms with the step measure of
 the locked rows, and prints the model's and the transistors' figures, the recovery error
-and the model's recovery with MN's gate tied low. The thresholds it prints are the input
+and the model's recovery with MN's gate tied low. When the transistors' VOUT has not settled by the end
+of the step's record, the step measure gives their release only as a lower bound, and the
+bench then prints no recovery error. The thresholds it prints are the input
 currents at which MN carries 1 uA and the pull-down 1 uA, over the copy at 1 mA.
 
 Agreement with the transistors
