@@ -338,18 +338,18 @@ this ripple.
 Known limitations
 -----------------
 
-The figures below are from the signoff run signoff/funnel_sink.toml of commit 258dbdd.
+The figures below are from the signoff run signoff/funnel_sink.toml of commit c826949.
 Every open row stands in signoff's pending list of the project.
 
 - With en tied to vin and VIN ramped from 0 V, VOUT rises before the bias arrives. It
-  reached 162.0 to 233.4 mV over the corners against the 100 mV row. The pass device
+  reached 163.5 to 234.6 mV over the corners against the 100 mV row. The pass device
   conducts near VIN 0.65 V, before the enable logic has the supply to hold its gate. A
   stronger gate pull-up, a capacitor from vin to disable and larger discharge switches
   were tried and recorded without success. Only the case with en tied to vin was run.
-- The model's release recovery is within 12.3% of the transistors at tt, but 16 to 36%
-  slow at ss_hot and ff_hot and up to 23% slow on other load steps at tt
+- The model's release recovery is within 13.9% of the transistors at tt, but 17 to 37%
+  slow at ss_hot and ff_hot and up to 24% slow on other load steps at tt
   (see the model notes).
-- The mean of rise and release recovery reached 2.65 us at ss_hot against the 2 us
+- The mean of rise and release recovery reached 2.60 us at ss_hot against the 2 us
   stretch row.
 - fs_bias, fs_softstart, fs_pass, fs_divider and fs_cout have no layout. Their wiring is
   an estimate, which matters most for the pass device and the output capacitor.

@@ -184,8 +184,8 @@ no part in it (cases A1 onwards).
      - minor
      - The soft start's time constant is 8 us, so a 100 us ramp no longer leaves the loop in
        dropout after it, and a capacitor from vin mirrored out of vref_soft (capped at
-       10 nA) lowers the target by the OTA's offset while VIN rises. Peaks 1.2027 to
-       1.226 V over the corners (see the design failures).
+       10 nA) lowers the target by the OTA's offset while VIN rises. Peaks 1.2032 to
+       1.2261 V over the corners in CI (see the design failures).
      - ``vin_ramp_overshoot`` on the vin_ramp bench at every corner
    * - A7
      - Release recovery at ss_hot over mismatch: 2 of 16 seeds recovered in just over 5 us

@@ -101,7 +101,7 @@ distance is 11.2 um in fs_trte, and no wide line comes within its space.
 ## Results
 
 Every figure below was printed by one CI run (`bash .ci/run` on a clean clone of revision
-258dbdd with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
+c826949 with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
 ss_hot, ff_hot) and the conditions of its row. In `signoff run signoff/funnel_sink.toml`
 fs_ota, fs_trte and fs_comp are simulated from their extracted layouts (capacitance only),
 and fs_bias, fs_softstart, fs_pass, fs_divider and fs_cout from their schematics with
@@ -113,16 +113,16 @@ those five blocks have no layout.
 | ground current, 10 uA, VIN 3.0 V | <= 16 uA | 9.59 uA | tt | static |
 | dropout at 10 mA | <= 250 mV | 177.7 mV | ss_hot | dropout |
 | phase margin, 10 uA to 10 mA | >= 45 deg | 62.9 deg | ff_hot, 10 uA, VIN 3.3 V | loop |
-| gain margin, 10 uA to 10 mA | >= 8 dB | 20.4 dB | ss_hot, 10 uA, VIN 3.3 V | loop |
-| release recovery, VIN 1.8 V | <= 5 us | 2.41 us | ss_hot | step |
-| release recovery at tt | <= 5 us | 1.60 us | tt | step |
+| gain margin, 10 uA to 10 mA | >= 8 dB | 20.3 dB | ss_hot, 10 uA, VIN 3.3 V | loop |
+| release recovery, VIN 1.8 V | <= 5 us | 2.39 us | ss_hot | step |
+| release recovery at tt | <= 5 us | 1.58 us | tt | step |
 | undershoot, VIN 1.8 V | <= 350 mV | 323.6 mV | ss_hot | step |
-| overshoot, VIN 1.8 V | <= 350 mV | 185.8 mV | ss_hot | step |
-| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1909 to 1.2118 V | all | static |
-| MN current at rest, 16 seeds | <= 10 nA | 0.072 nA | ff_hot | static |
-| start-up from en, 16 seeds | <= 100 us | 41.8 us | ss_cold, VIN 3.3 V, 10 mA | static |
-| model against transistors | <= 15% | 12.3% | tt | model |
-| mean recovery (stretch) | <= 2 us | 2.65 us (2.25 at tt), missed | ss_hot | step |
+| overshoot, VIN 1.8 V | <= 350 mV | 185.3 mV | ss_hot | step |
+| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1885 to 1.2177 V | all | static |
+| MN current at rest, 16 seeds | <= 10 nA | 0.076 nA | ff_hot | static |
+| start-up from en, 16 seeds | <= 100 us | 78.5 us | ss_cold, VIN 3.3 V, 10 mA | static |
+| model against transistors | <= 15% | 13.9% | tt | model |
+| mean recovery (stretch) | <= 2 us | 2.60 us (2.21 at tt), missed | ss_hot | step |
 | DC PSRR at 1 mA (stretch) | >= 40 dB | 60.6 dB | ss_cold | psrr |
 
 The project adds rows of its own on line steps, start-up, the TRTE path, the OTA and the
@@ -130,20 +130,20 @@ enable logic.
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2118 V | static |
-| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 261.3 mV (ss_hot) | line |
-| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 307.4 mV (ss_hot) | line |
+| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2177 V | static |
+| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 260.8 mV (ss_hot) | line |
+| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 306.8 mV (ss_hot) | line |
 | line step, rise 10 us after the fall | <= 350 mV | 260.9 mV (ss_hot) | line |
-| line step recoveries to 1% | <= 5 us | 4.36 us (rise, ss_hot) | line |
+| line step recoveries to 1% | <= 5 us | 3.82 us (re-rise, ss_hot) | line |
 | model's high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.476 to 1.487 | model |
-| en tied to vin, VIN ramped in 100 us, VOUT peak | <= 1.236 V | 1.2858 V (ff_hot), missed | vin_ramp |
+| en tied to vin, VIN ramped in 100 us, VOUT peak | <= 1.236 V | 1.2261 V (ss_hot) | vin_ramp |
 | TRTE forced on, phase margin | >= 45 deg | 67.7 deg | trte_loop |
-| TRTE forced on, gain margin | >= 8 dB | 11.3 dB | trte_loop |
-| TRTE forced on, VOUT ripple | <= 2 mV | 0.0025 mV | trte_loop |
-| release recovery at VIN 1.6 and 3.3 V | <= 5 us | 2.50 us | step |
-| overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 189.4 mV | step |
+| TRTE forced on, gain margin | >= 8 dB | 11.2 dB | trte_loop |
+| TRTE forced on, VOUT ripple | <= 2 mV | 0.0052 mV | trte_loop |
+| release recovery at VIN 1.6 and 3.3 V | <= 5 us | 2.48 us | step |
+| overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 188.9 mV | step |
 | undershoot at VIN 1.6 and 3.3 V | <= 350 mV | 324.3 mV | step |
-| release recovery at tt, 16 seeds | <= 5 us | 1.26 to 3.28 us | step |
+| release recovery at tt, 16 seeds | <= 5 us | 1.19 to 3.13 us | step |
 | high threshold, multiple of the balanced copy, 16 seeds | 1.2 to 1.8 | 1.352 to 1.709 | trte_block |
 | low threshold, multiple of the balanced copy, 16 seeds | 0.4 to 0.6 | 0.456 to 0.542 | trte_block |
 | MN peak current, whatever VIN, 16 seeds | <= 600 uA | 252 uA | trte_block |
@@ -155,8 +155,8 @@ enable logic.
 | disabled, VIN current at 3.3 V | <= 1000 nA | 45 nA | disabled |
 | disabled, MN current | <= 10 nA | under 0.001 nA | disabled |
 | disabled, held nodes off their rail | <= 100 mV | under 0.001 mV | disabled |
-| en tied to vin, VOUT before the bias | <= 100 mV | 233.4 mV (ss_hot), missed | tied_enable |
-| en tied to vin, start-up after the bias | <= 100 us | 37.7 us | tied_enable |
+| en tied to vin, VOUT before the bias | <= 100 mV | 234.6 mV (ss_hot), missed | tied_enable |
+| en tied to vin, start-up after the bias | <= 100 us | 70.8 us | tied_enable |
 
 `signoff run signoff/core.toml` judges the three drawn cells alone on their extracted
 layouts and ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match for each
@@ -169,6 +169,16 @@ cell and the planted layout fault caught.
 | high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.504 to 1.544 |
 | low threshold, multiple of the balanced copy | 0.4 to 0.6 | 0.495 to 0.515 |
 
+`signoff run signoff/funnel_sink.toml` ended SIGNOFF OPEN in the same run: 42 of its 43
+rows met, the one missed row on the pending list, and its three planted circuit faults
+caught, each in a copy of the project:
+
+| fault | slip | caught by |
+|---|---|---|
+| high_threshold | the sink comparator's threshold source at 6 pbias units instead of 3 | release recovery, 6.90 to 26.57 us over the corners (the ff_hot figure a lower bound) |
+| high_threshold_model | the same slip | the model's high threshold, 2.966 to 2.984 times the balanced copy |
+| feedforward_cap | the units of Cff_g 10 um wide instead of 30 um | undershoot at ss_hot, 357.2 mV |
+
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ### Load step and line step at each corner
@@ -177,10 +187,10 @@ From the same CI run. The load step is at VIN 1.8 V, and the line step at 1 mA.
 
 | corner | undershoot | overshoot | release recovery | line rise | line fall | line rise recovery |
 |---|---|---|---|---|---|---|
-| tt | 271.3 mV | 142.7 mV | 1.60 us | 241.0 mV | 279.1 mV | 3.48 us |
-| ss_cold | 231.0 mV | 123.3 mV | 1.94 us | 250.2 mV | 280.4 mV | 3.58 us |
-| ss_hot | 323.6 mV | 185.8 mV | 2.41 us | 261.3 mV | 307.4 mV | 4.36 us |
-| ff_hot | 309.8 mV | 164.1 mV | 1.39 us | 230.5 mV | 276.4 mV | 3.24 us |
+| tt | 271.3 mV | 142.3 mV | 1.58 us | 241.0 mV | 279.0 mV | 3.06 us |
+| ss_cold | 230.9 mV | 123.5 mV | 1.95 us | 244.9 mV | 273.9 mV | 2.89 us |
+| ss_hot | 323.6 mV | 185.3 mV | 2.39 us | 260.8 mV | 306.8 mV | 3.77 us |
+| ff_hot | 309.8 mV | 163.6 mV | 1.37 us | 230.5 mV | 276.5 mV | 2.84 us |
 
 Supply rejection at 1 mA from the psrr bench of the same run:
 
@@ -189,7 +199,7 @@ Supply rejection at 1 mA from the psrr bench of the same run:
 | tt | 66.8 dB | 44.2 dB | 24.3 dB | 5.8 dB | 0.3 dB |
 | ss_cold | 60.6 dB | 44.1 dB | 24.2 dB | 5.9 dB | 0.2 dB |
 | ss_hot | 60.7 dB | 42.0 dB | 22.1 dB | 4.5 dB | 0.1 dB |
-| ff_hot | 80.1 dB | 44.5 dB | 24.6 dB | 6.0 dB | 0.3 dB |
+| ff_hot | 80.4 dB | 44.5 dB | 24.6 dB | 6.0 dB | 0.3 dB |
 
 Above the loop's crossover the small-signal rejection is close to 0 dB. Large VIN steps
 are caught by the VIN edge boost instead, which is nonlinear and does not act on small
@@ -227,5 +237,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ngspice, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 PDK under
 `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list. The CI run above
-took 1373 s on 8 cores, 1085 s of them in the spec check of `signoff run signoff/funnel_sink.toml`, most of that
+took 1546 s on 8 cores, 1201 s of them in the spec check of `signoff run signoff/funnel_sink.toml`, most of that
 in the 385 static runs on the extracted core.
