@@ -2,7 +2,7 @@
 
 * REFERENCE FILTER
 XR vref vref_soft vss rhigh w=0.5u l=735u b=0    ; 2 MOhm
-XC vref_soft vss cap_cmim w=52u l=52u    ; 4 pF, tau 8 us, so a 100 us VIN ramp does not leave the loop in dropout; VOUT within 3% in about 28 us
+XC vref_soft vss cap_cmim w=52u l=52u    ; 4 pF, tau 8 us, so a 100 us VIN ramp does not leave the loop in dropout; the filter is within 3% 28 us after release
 
 * DISCHARGE
 XMD vref_soft disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; rated length, empties the filter while disabled
@@ -14,8 +14,8 @@ XMD vref_soft disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps
 * by about as much for as long as VIN rises. XMRL caps it at a tenth of an nbias unit, so
 * a VIN step of 1.5 V in 1 us moves vref_soft by under 3 mV.
 XCR vin ramp cap_cmim w=10u l=10u    ; 0.16 pF, 5 nA at 33 mV/us
-XMRD ramp ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; diode for XCR's current
-XMRM lim ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1:1 mirror
+XMRD ramp ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; diode for XCR's current, the nbias unit's geometry, weak inversion at 5 nA
+XMRM lim ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMRD, a 1:1 mirror
 XMRL vref_soft nbias lim vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; W/L a tenth of the nbias unit, limits the mirror to about 10 nA
 * While disabled nbias is cut, and lim and ramp would be held by leakage alone. With them
 * free, the disabled operating point of two mismatch seeds in sixteen at ss_cold did not

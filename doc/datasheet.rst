@@ -328,12 +328,15 @@ pass gate must rise with it, and the OTA needs an input offset to drive it; a ca
 from vin whose current is mirrored out of the filter (at most 10 nA) lowers the target by
 about as much, so VOUT stays in its band during the ramp.
 
-When the hold switches release, the gate falls before the OTA's input pair has headroom,
-and VOUT jumps to about 0.85 V (tt, 1 mA, VIN 1.8 V), ahead of the soft-start target. Until
-the target passes it, the window's high side and MN pull VOUT back and the low side lets
-it rise again, a ripple of about 50 mV for some 8 us in the start-up curve, and VOUT
-then follows the target. The start-up rows hold the time to the band and the peak, not
-this ripple.
+When the hold switches release, VOUT and vfb are near 0 V, the OTA's tail has no headroom
+and the copy reads below half its balanced value, so the window's low side pulls the gate
+down. VOUT jumps to about 0.8 V (tt, 1 mA, VIN 1.8 V), ahead of the soft-start target.
+While vfb sits near 0.6 V the tail has only just enough headroom: the copy crosses the low
+threshold back and forth, the low side toggles, and VOUT ripples by about 45 mV around
+0.75 V for some 8 us, until the target passes it and VOUT follows the target. MN stays off
+throughout (under 0.02 uA). The start-up rows hold the time to the band and the peak, not
+this ripple. (Read from ``signoff sim signoff/funnel_sink.toml static --corner tt --at
+vdd=1.8 --at iload=1m`` with the gate, vref_soft, vfb and the window's nodes saved.)
 
 Known limitations
 -----------------
