@@ -1,8 +1,8 @@
-funnel-sink start-up with en tied to vin and VIN ramped slowly, reference and bias present
+funnel-sink start-up with en tied to vin and VIN ramped, reference and bias present
 .include cells/funnel_sink.spice
 
 * SUPPLY AND REFERENCES
-Vin vin 0 pwl(0 0 100u {vdd})
+Vin vin 0 pwl(0 0 {ramp} {vdd})
 Vref vref_source 0 1.0
 Rref vref_source vref 10k
 Cref vref 0 1p
@@ -18,10 +18,13 @@ Xdut vin 0 vout vref ibias en funnel_sink
 Vload vout load 0
 Rload load 0 1.2k
 
+* The record runs 100 us past the ramp, and its step grows with the ramp, so a 1 ms ramp
+* does not take a thousand times the steps of a 10 us one.
+.tran {max(ramp / 1000, 100n)} {ramp + 100u}
 .save v(vin) v(vout) v(xdut.gate)
 
 .control
-tran 100n 200u
+run
 let peak = vecmax(v(vout))
 let final = v(vout)[length(time) - 1]
 echo "ramp_peak_v = $&peak"

@@ -11,12 +11,13 @@ XMD vref_soft disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps
 * While VIN rises the pass gate must follow it, and the OTA charges the gate's 30 pF to
 * VOUT with about 1 uA at 33 mV/us, which it draws from an input offset of 35 mV at ss_hot.
 * XCR's current, mirrored out of vref_soft through the filter's 2 MOhm, lowers the target
-* by about as much for as long as VIN rises. XMRL caps it at a tenth of an nbias unit, so
-* a VIN step of 1.5 V in 1 us moves vref_soft by under 3 mV.
-XCR vin ramp cap_cmim w=10u l=10u    ; 0.16 pF, 5 nA at 33 mV/us
+* by about as much for as long as VIN rises. XMRL caps it at a fifth of an nbias unit, so
+* a VIN step of 1.5 V in 1 us moves vref_soft by about 5 mV. A ramp of 3.3 V in 40 us
+* needs about 2.5 uA on the gate and so an offset of about 40 mV, which the cap allows.
+XCR vin ramp cap_cmim w=15u l=15u    ; 0.35 pF, 11 nA at 33 mV/us, 28 nA at 82 mV/us
 XMRD ramp ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; diode for XCR's current, the nbias unit's geometry, weak inversion at 5 nA
 XMRM lim ramp vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMRD, a 1:1 mirror
-XMRL vref_soft nbias lim vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; W/L a tenth of the nbias unit, limits the mirror to about 10 nA
+XMRL vref_soft nbias lim vss sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; W/L a fifth of the nbias unit, limits the mirror to about 20 nA
 * While disabled nbias is cut, and lim and ramp would be held by leakage alone. With them
 * free, the disabled operating point of two mismatch seeds in sixteen at ss_cold did not
 * converge, so both are held at vss.

@@ -335,3 +335,45 @@ than at one device.
 
 Fix: two switches on disable hold lim and ramp at vss while disabled, beside the other
 holds of the design. The failing seeds then converged.
+
+VOUT above the band on VIN ramps of other lengths
+-------------------------------------------------
+
+With en tied to vin and VIN ramped to 3.3 V in 10 us to 1 ms (factors of 2 apart, 1 mA),
+VOUT peaked at 1.2504 V for a 40 us ramp, 1.2545 V for 160 us and 1.247 V for 320 us at
+ff_hot, against 1.236 V, and at up to 1.2291 V at the other corners (``signoff sim
+signoff/funnel_sink.toml vin_ramp --corner ff_hot`` with every ramp time). The waveforms
+showed two causes:
+
+- On a 40 us ramp the gate must rise at 82 mV/us against the 30 pF of fs_comp, about
+  2.5 uA, and the OTA gave it only from an input offset. vfb stood 42 mV above vref_soft
+  for the whole ramp, where the window's high side begins to pull the gate up, and the
+  ramp compensation of fs_softstart was capped at 10 nA (20 mV).
+- On the 160 us and 320 us ramps enable rose near VIN 0.75 V and the soft start was over
+  at VIN 1.25 V, while the loop was still in dropout with the gate at its low limit. When
+  VIN gave headroom, VOUT followed it until the OTA had slewed the gate back.
+
+Attempts, each at ff_hot or ss_hot on the schematic:
+
+1. A VIN slope feedforward onto the gate in fs_trte, in three forms. A node of its own
+   (1.9 pF, a tenth of an nbias unit) mirrored 16 times met the 40 us ramp (1.2022 V), but
+   its current decayed with a time constant of about 8 us after a line step, and that tail
+   on the gate is an offset: line rise recovery 9.9 us at ss_hot. Biased by one nbias unit,
+   a VIN fall left the node above VIN for about 20 us and the line bench ended outside 1%.
+   The edge node of the VIN edge boost mirrored 8 times met the ramps and the line rows,
+   but its 1.2 uA of rest current depends on VIN, and DC supply rejection at ss_hot fell
+   from 60.6 to 29.3 dB.
+2. An undervoltage lockout in fs_bias (a divider of rhigh units compared with vref, start
+   above VIN 1.35 V), so that the soft start begins with headroom. The 160 and 320 us ramps
+   then peaked at 1.2022 V at ff_hot. But with it the operating point failed in 2 to 26 of
+   the 32 loop runs, depending on where its hysteresis was taken from, and ngspice stopped
+   with 'timestep too small' at the trip point on some ramps. A shunt of 1 TOhm on every
+   node (rshunt) brought the loop runs back but raised the disabled VIN current at ss_cold
+   to 3.27 uA and lost the dropout sweep there. A lockout without hysteresis failed the same
+   way. The lockout was taken out.
+3. Kept: the ramp compensation's capacitor from 0.16 to 0.35 pF and its cap from 10 to
+   20 nA, so that the target is lowered by up to 40 mV while VIN rises. The 40 us ramp
+   peaks at 1.2226 V at ff_hot, and a VIN step of 1.5 V in 1 us moves vref_soft by about
+   5 mV. The dropout exit of the slower ramps is not mended by it.
+
+The row stays open with the figures of the last CI run in the pending list.

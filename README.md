@@ -22,7 +22,7 @@ recovery time enhancement, fabricated in a 0.5 um CMOS process.
  ibias ─►                                                      │
                                                                ▼
  vref ──► fs_softstart ── vref_soft ──► fs_ota (+) ── gate ──► fs_pass ──┬──► vout
-          (2 MOhm, 1.5 pF)   vfb ──► fs_ota (-)    ▲  ▲                   │
+          (2 MOhm, 4 pF)     vfb ──► fs_ota (-)    ▲  ▲                   │
                                       │ copy       │  │ window and        │
                                       ▼            │  │ VIN edge boost    │
                     fs_trte: window at 0.5x and 1.5x of the copy, MN ◄────┤
