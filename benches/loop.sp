@@ -19,7 +19,8 @@ Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 vout gate trte_in nbias pbias disable fs_trte
 Xcomp vout gate trte_in 0 fs_comp
-Xpass vin gate vout fs_pass
+Xpass vin gate vout sense fs_pass
+Xlimit vin 0 vout gate sense nbias pbias disable fs_limit
 Xdiv x vfb 0 fs_divider
 Xcout vout 0 fs_cout
 Iload vout 0 {iload}

@@ -22,7 +22,8 @@ Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
 Vmn vout sink 0
 Xcomp vout gate trte_in 0 fs_comp
-Xpass vin gate vout fs_pass
+Xpass vin gate vout sense fs_pass
+Xlimit vin 0 vout gate sense nbias pbias disable fs_limit
 Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
 

@@ -15,14 +15,16 @@ Ren en_source en 1k
 * REGULATOR
 * The leaf blocks are wired as in cells/funnel_sink.spice, with a 0 V source in fs_trte's
 * vout pin, which carries MN's drain alone, because an extracted fs_trte keeps no device
-* names to probe.
+* names to probe. A second 0 V source carries the sense finger's current into fs_limit.
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
 Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
 Vmn vout sink 0
 Xcomp vout gate trte_in 0 fs_comp
-Xpass vin gate vout fs_pass
+Xpass vin gate vout sense_pass fs_pass
+Vsense sense_pass sense 0
+Xlimit vin 0 vout gate sense nbias pbias disable fs_limit
 Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
 
@@ -32,7 +34,7 @@ Vload vout load 0
 Iload load 0 pwl(0 0 10u 0 11u 10u 130u 10u 131u 10m 151u 10m 152u 10u)
 
 .save v(vout) i(vload) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.lo)
-.save i(vmn)
+.save i(vmn) i(vsense)
 
 .control
 tran 10n 180u 0 10n

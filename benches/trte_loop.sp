@@ -20,7 +20,8 @@ Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
 Vmn vout sink 0
 Xcomp vout gate trte_in 0 fs_comp
-Xpass vin vin vout fs_pass
+Xpass vin vin vout sense fs_pass
+Xlimit vin 0 vout vin sense nbias pbias disable fs_limit
 Xdiv x vfb 0 fs_divider
 Xcout vout 0 fs_cout
 Ipush 0 vout dc 50u pwl(0 50u 20u 50u 20.1u 70u)

@@ -4,7 +4,8 @@ Xsoft vref vss disable vref_soft vout vin nbias fs_softstart
 Xota vin vss vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin vss vout gate trte_in nbias pbias disable fs_trte
 Xcomp vout gate trte_in vss fs_comp
-Xpass vin gate vout fs_pass
+Xpass vin gate vout sense fs_pass
+Xlimit vin vss vout gate sense nbias pbias disable fs_limit
 Xdiv vout vfb vss fs_divider
 Xcout vout vss fs_cout
 .ends funnel_sink

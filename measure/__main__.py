@@ -6,11 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from .dropout import dropout_mv
+from .limit import block_figures, limit_ma, short_figures
 from .line import line_figures
 from .loop import margins, read_loop_gain
 from .rawfile import MeasureError, Raw
 from .static import static_figures, tied_figures
-from .step import step_figures
+from .step import sense_figures, step_figures
 
 
 SINK = "i(vmn)"
@@ -31,6 +32,11 @@ def step(arguments):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{raw.path}: time runs backwards")
     figures, failures, notes = step_figures(time, raw.vector(arguments.vout), raw.vector(arguments.load))
+    if arguments.sense:
+        try:
+            figures.update(sense_figures(time, raw.vector(arguments.load), raw.vector(arguments.sense)))
+        except MeasureError as error:
+            failures.append(f"sense_peak_ua, sense_peak_ratio: {error}")
     for note in notes:
         print(f"measure step: note: {note}", file=sys.stderr)
     return figures, failures
@@ -68,6 +74,32 @@ def static(arguments):
     return figures, []
 
 
+def limit(arguments):
+    raw = Raw(signoff_path(arguments.raw, "limit.raw"))
+    return {"limit_ma": limit_ma(raw.vector(arguments.load), raw.vector(arguments.vout))}, []
+
+
+def limit_short(arguments):
+    raw = Raw(signoff_path(arguments.raw, "limit_short.raw"))
+    time = raw.vector("time")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{raw.path}: time runs backwards")
+    figures = short_figures(
+        time,
+        raw.vector(arguments.vout),
+        raw.vector(arguments.load),
+        raw.vector(arguments.short),
+        raw.vector(arguments.heavy),
+    )
+    return figures, []
+
+
+def limit_block(arguments):
+    raw = Raw(signoff_path(arguments.raw, "limit_block.raw"))
+    offset = raw.vector("v(sense)") - raw.vector("v(vout)")
+    return block_figures(raw.vector("i(vsense)"), -raw.vector("i(vsg)"), offset), []
+
+
 def tied(arguments):
     raw = Raw(signoff_path(arguments.raw, "tied_enable.raw"))
     return tied_figures(raw.vector("time"), raw.vector(arguments.vout), raw.vector(arguments.bias)), []
@@ -81,6 +113,7 @@ def parser():
     command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/step.raw)")
     command.add_argument("--vout", default="v(vout)", help="output voltage vector")
     command.add_argument("--load", default="i(vload)", help="load current vector, positive out of vout")
+    command.add_argument("--sense", help="sense finger's current vector, positive into fs_limit")
     command.set_defaults(run=step)
 
     command = subcommands.add_parser("line", help="excursion and recovery of VOUT after VIN steps")
@@ -94,6 +127,24 @@ def parser():
     command.add_argument("--vin", default="v(vin)", help="input voltage vector")
     command.add_argument("--vout", default="v(vout)", help="output voltage vector")
     command.set_defaults(run=dropout)
+
+    command = subcommands.add_parser("limit", help="output current at which VOUT has fallen 10%%")
+    command.add_argument("raw", nargs="?", help="DC sweep raw file (default $SIGNOFF_DIR/limit.raw)")
+    command.add_argument("--vout", default="v(vout)", help="output voltage vector")
+    command.add_argument("--load", default="i(vload)", help="load current vector, positive out of vout")
+    command.set_defaults(run=limit)
+
+    command = subcommands.add_parser("limit_short", help="onset, limit and removal of a short, and a heavy load")
+    command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/limit_short.raw)")
+    command.add_argument("--vout", default="v(vout)", help="output voltage vector")
+    command.add_argument("--load", default="i(vload)", help="load current vector, positive out of vout")
+    command.add_argument("--short", default="v(short)", help="conductance of the short, in S")
+    command.add_argument("--heavy", default="v(heavy)", help="conductance of the heavy load, in S")
+    command.set_defaults(run=limit_short)
+
+    command = subcommands.add_parser("limit_block", help="threshold, gain and ceiling of fs_limit alone")
+    command.add_argument("raw", nargs="?", help="DC sweep raw file (default $SIGNOFF_DIR/limit_block.raw)")
+    command.set_defaults(run=limit_block)
 
     command = subcommands.add_parser("static", help="operating point and start-up time from enable")
     command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/static.raw)")

@@ -11,6 +11,7 @@ HEAVY_FLATNESS = 1e-3  # of the heavy-load value
 # from the peak to the last window of the record, when the record runs on this long after the
 # peak: four times the specification's 5 us, so such a bound is always a miss, never a pass.
 BOUND_RECORD = 20e-6  # s
+SENSE_THRESHOLD = 100e-6  # A, fs_limit's 20 uA threshold times its 5:1 sense mirror
 
 
 def crossing(t, y, k, level):
@@ -151,3 +152,11 @@ def step_figures(t, vout, load):
     else:
         failures.append("mean_recovery_us: needs rise_us and release_us")
     return figures, failures, notes
+
+
+def sense_figures(t, load, sense):
+    """Peak of the sensed current from the foot of the up-step to the release, and its ratio
+    to the limit's threshold."""
+    _, up_foot, release, _ = load_edges(t, load)
+    _, peak = extreme(t, sense, up_foot, release, np.argmax)
+    return {"sense_peak_ua": peak * 1e6, "sense_peak_ratio": peak / SENSE_THRESHOLD}

@@ -3,7 +3,7 @@ from pathlib import Path
 from netlist import logical_lines
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-LEAF_CELLS = {"fs_bias", "fs_softstart", "fs_ota", "fs_trte", "fs_comp", "fs_pass", "fs_divider", "fs_cout"}
+LEAF_CELLS = {"fs_bias", "fs_softstart", "fs_ota", "fs_trte", "fs_comp", "fs_pass", "fs_limit", "fs_divider", "fs_cout"}
 
 
 def instances(text):
@@ -51,13 +51,22 @@ def test_benches_with_the_sink_sense_match_top_level():
     # These benches read MN's current in a 0 V source between vout and fs_trte's vout pin.
     expected = top_level()
     expected["fs_trte"][2] = "sink"
-    for name in ["static.sp", "step.sp", "disabled.sp"]:
+    for name in ["static.sp", "disabled.sp"]:
         assert bench(name) == expected, name
+
+
+def test_step_bench_wiring_matches_top_level_with_both_senses():
+    # The step bench also reads the sense finger's current in a 0 V source before fs_limit.
+    expected = top_level()
+    expected["fs_trte"][2] = "sink"
+    expected["fs_pass"][3] = "sense_pass"
+    assert bench("step.sp") == expected
 
 
 def test_trte_loop_bench_wiring_matches_top_level_with_the_sense():
     expected = top_level()
     expected["fs_divider"][0] = "x"
     expected["fs_pass"][1] = "vin"
+    expected["fs_limit"][3] = "vin"
     expected["fs_trte"][2] = "sink"
     assert bench("trte_loop.sp") == expected

@@ -20,7 +20,7 @@ XDUT vin 0 vref vfb nbias disable gate copy fs_ota
 
 * NEXT STAGES
 XMI0 copy copy 0 0 sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xpass vin gate vout fs_pass
+Xpass vin gate vout vout fs_pass
 Xdiv vout tap 0 fs_divider
 Iload vout 0 {iload}
 

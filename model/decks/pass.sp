@@ -2,7 +2,8 @@ model block: fs_pass drain current and gate capacitance
 Vin vin 0 3.3
 Vsg vin gate 0.5
 Vsd vin vout 0.5
-Xpass vin gate vout fs_pass
+* The sense finger's drain is tied to vout, where fs_limit holds it.
+Xpass vin gate vout vout fs_pass
 
 .control
 set num_threads=1
