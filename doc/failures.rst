@@ -335,3 +335,45 @@ than at one device.
 
 Fix: two switches on disable hold lim and ramp at vss while disabled, beside the other
 holds of the design. The failing seeds then converged.
+
+Limit's operating point lost with the ceiling at the drain
+----------------------------------------------------------
+
+The first fs_limit placed the pull-up's ceiling device between the wide pull-up mirror and
+the pass gate, so that the ceiling would not take headroom from the mirror's source. Out of
+limit both devices were off and the node between them was held by leakage alone. The load
+sweep at tt and VIN 3.3 V then stopped at its first point: gmin and source stepping failed
+and the transient operating point ended with 'timestep too small'. The same sweep without
+fs_limit converged.
+
+Fix: the ceiling device sits at the source, as in fs_trte's pull-up, and holds the node at
+vin out of limit. Its drop in limit costs some gain, so the mirror is 40 excess diodes
+wide, for a gain of 21 to 22 at every corner (``signoff sim signoff/funnel_sink.toml
+limit_block --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.6,3.3 --samples 0``).
+
+Limit moved with VIN through the threshold leg
+----------------------------------------------
+
+With the ceiling moved, the limit at tt and VIN 3.3 V was 18.4 mA, and VOUT began to fall
+near 16.5 mA. The threshold leg's NMOS had its drain on the excess node, one diode below
+VIN, and at the same sensed current it carried 7.5% more than its share at VIN 1.8 V and
+18% more at 3.3 V (operating points at 15 mA, ngspice run by hand on the deck that signoff
+wrote).
+
+Fix: a cascode XMNC with its gate on the sense drain holds the leg's drain near 0.4 V at
+every VIN. Its gate cannot go on vout, because vout is near vss in a short and the leg
+would stop (the planted fault cascode_on_vout). The limit at the 10% fall point is now
+21.2 to 22.1 mA over the four corners at VIN 1.6 and 3.3 V (``signoff sim
+signoff/funnel_sink.toml limit --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.6,3.3
+--samples 0``).
+
+Load sweep lost deep in limit at ss_cold
+----------------------------------------
+
+The load sweep from 120 Ohm down to 1 Ohm stopped at ss_cold and VIN 3.3 V near 21 Ohm,
+with VOUT already collapsed, at 'timestep too small' on the bias node. The 10% fall point
+lies near 50 Ohm.
+
+Fix: the sweep ends at 30 Ohm, in limit at every corner, and the current into 1 Ohm and
+0.1 Ohm comes from an operating point of its own (limit_op), which converges at every
+corner.
