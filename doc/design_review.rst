@@ -12,6 +12,10 @@ every corner. That review found the cases L1 to L3, and the repair of L1 and L2 
 block and a path, so it was read against the specification by one more reviewer who had
 no part in it (cases A1 onwards).
 
+The plan for the current limit and the drawn regulator was read by one more reviewer, by
+hand estimate (cases C1 to C9). The cases of the limit are in the table below. Those of the
+drawn regulator (C1, C2, C7, C9) wait for its layout.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
@@ -196,3 +200,41 @@ no part in it (cases A1 onwards).
        signoff/funnel_sink.toml step --corner ss_hot --at vdd=1.8 --samples 16``, run once
        outside CI).
      - ``release_recovery`` at ss_hot, ``release_recovery_mismatch`` at tt
+   * - C3
+     - In a short the OTA's tail (4 uA) and the window's low side (20 uA) pull the gate down, so a
+       pull-up of unity gain would settle at 39 to 54 mA, and the removal starts from a
+       saturated OTA.
+     - serious
+     - fs_limit's pull-up is a mirror of gain 21 to 22 with a ceiling of 78 to 102 uA. The limit
+       settles at 20.2 to 21.6 mA against 24 uA of pull-down and 24.6 to 26.0 mA against 70 uA.
+       The removal overshoots by 63 to 133 mV and recovers in 2.9 to 4.2 us.
+     - ``limit_pull_up_gain``, ``limit_budget``, ``limit_budget_fall``,
+       ``short_removal_overshoot``, ``short_removal_recovery``
+   * - C4
+     - A threshold of 150 to 300 pbias units would add 12 to 24 pF to pbias and slow start-up.
+     - serious
+     - The sense finger is 1:200 and its current is mirrored 5:1 down, so the threshold is 20 uA
+       from two short, wide pbias mirrors, which add 250 to 270 fF to pbias.
+     - ``limit_pbias_load``, ``startup`` at every corner
+   * - C5
+     - Limit transients over 16 seeds would add about 16 minutes to CI.
+     - serious
+     - Only the operating point into 1 Ohm runs over 16 seeds. The short and 40 Ohm transient
+       runs once at each corner and VIN (about 45 s a run at tt).
+     - ``limit_mismatch``, ``limit_mismatch_in_limit``
+   * - C6
+     - In a short no servo can hold the sense drain at VOUT, and at VIN 1.6 V the finger may read
+       high.
+     - minor
+     - The sense drain stays above vout in a short, so the finger reads low and the limit errs
+       high (stated in fs_limit). The threshold leg's cascode takes its gate from the sense
+       drain, which stays above the mirror diode, so the leg works in a short.
+     - ``limit_fall`` and ``limit_one_ohm`` at VIN 1.6 and 3.3 V, ``dropout``, the planted fault
+       ``cascode_on_vout``
+   * - C8
+     - Dummies that share diffusion with the sense finger are not shorted dummies for netgen, and
+       a fifth-width finger is no unit copy.
+     - minor
+     - The sense device is one whole 15 um finger. Its dummies must sit on their own diffusion
+       when fs_pass is drawn.
+     - ``limit_sense_ratio`` on fs_pass beside fs_limit, LVS of fs_pass when drawn

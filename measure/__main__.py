@@ -97,7 +97,8 @@ def limit_short(arguments):
 def limit_block(arguments):
     raw = Raw(signoff_path(arguments.raw, "limit_block.raw"))
     offset = raw.vector("v(sense)") - raw.vector("v(vout)")
-    return block_figures(raw.vector("i(vsense)"), -raw.vector("i(vsg)"), offset), []
+    figures = block_figures(raw.vector("i(vsense)"), -raw.vector("i(vsg)"), offset, raw.vector("i(vpass)"))
+    return figures, []
 
 
 def tied(arguments):

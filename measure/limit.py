@@ -111,15 +111,16 @@ def first_crossing(x, y, level, name):
     return x[k - 1] + (level - y[k - 1]) / (y[k] - y[k - 1]) * (x[k] - x[k - 1])
 
 
-def block_figures(sense, pullup, offset):
+def block_figures(sense, pullup, offset, array):
     """Threshold, gain, ceiling and limit of fs_limit from a sweep of the sensed current.
 
-    offset is the sense drain's height above vout over the sweep.
+    offset is the sense drain's height above vout over the sweep, array the pass device's
+    drain current beside the sense finger.
     """
     if len(sense) < MINIMUM_POINTS:
         raise MeasureError(f"the sweep has {len(sense)} points, fewer than {MINIMUM_POINTS}")
     order = np.argsort(sense, kind="stable")
-    sense, pullup, offset = sense[order], pullup[order], offset[order]
+    sense, pullup, offset, array = sense[order], pullup[order], offset[order], array[order]
     threshold = first_crossing(sense, pullup, ONSET, "threshold")
     low = first_crossing(sense, pullup, 4e-6, "gain")
     high = first_crossing(sense, pullup, PULL_DOWN, "gain")
@@ -131,4 +132,5 @@ def block_figures(sense, pullup, offset):
         "budget_ma": high * SENSE_RATIO * 1e3,
         "budget_fall_ma": fall * SENSE_RATIO * 1e3,
         "servo_offset_mv": np.interp(threshold, sense, offset) * 1e3,
+        "sense_ratio": np.interp(threshold, sense, array) / threshold,
     }

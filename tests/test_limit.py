@@ -113,9 +113,9 @@ def test_missing_heavy_load_fails(tmp_path):
 # FS_LIMIT ALONE
 
 
-@pytest.mark.parametrize("gain", [22, 44])
-def test_known_block(tmp_path, gain):
-    deck = simulate("limit_block.sp", tmp_path, ["limit_block.raw"], gain=gain)
+@pytest.mark.parametrize("gain, ratio", [(22, 200), (44, 200), (22, 400)])
+def test_known_block(tmp_path, gain, ratio):
+    deck = simulate("limit_block.sp", tmp_path, ["limit_block.raw"], gain=gain, ratio=ratio)
     code, figures, diagnostics = run_measure("limit_block", signoff_dir=tmp_path)
     assert code == 0, diagnostics
     threshold = deck["ithreshold"]
@@ -125,6 +125,7 @@ def test_known_block(tmp_path, gain):
     assert figures["budget_ma"] == pytest.approx(1000 * (threshold + 24e-6 / gain) * 1e3, abs=0.01)
     assert figures["budget_fall_ma"] == pytest.approx(1000 * (threshold + 70e-6 / gain) * 1e3, abs=0.01)
     assert figures["servo_offset_mv"] == pytest.approx(deck["offset"] * 1e3, abs=0.01)
+    assert figures["sense_ratio"] == pytest.approx(ratio, rel=1e-4)
 
 
 def test_ceiling_below_the_pull_down_fails(tmp_path):

@@ -17,7 +17,8 @@ Vpbias pbias_bias pbias dc 0 ac 1
 * regulated level, so the sweep walks the sensed current through the threshold.
 Vsg vin gate 0.6
 Vout vout 0 1.2
-Xpass vin gate vout sense_pass fs_pass
+Xpass vin gate pass_out sense_pass fs_pass
+Vpass pass_out vout 0
 Vsense sense_pass sense 0
 
 XDUT vin 0 vout gate sense nbias pbias disable fs_limit
@@ -29,6 +30,6 @@ let pbias_cap_ff = -imag(i(vpbias)) / (2 * pi * 100e3) * 1e15
 echo "pbias_cap_ff = $&pbias_cap_ff"
 destroy all
 dc vsg 0.4 1.6 2m
-write limit_block.raw v(vout) v(sense) i(vsense) i(vsg)
+write limit_block.raw v(vout) v(sense) i(vsense) i(vsg) i(vpass)
 .endc
 .end
