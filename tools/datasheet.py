@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-UNITS = {"", "V", "mV", "uV", "A", "mA", "uA", "nA", "pA", "s", "ms", "us", "ns", "dB", "deg", "%", "Hz", "kHz", "MHz"}
+UNITS = {"", "V", "mV", "uV", "A", "mA", "uA", "nA", "pA", "s", "ms", "us", "ns", "dB", "deg", "%", "Hz", "kHz", "MHz", "pF", "fF"}
 NETLISTS = {"schematic", "layout", "configured"}
 SPICE_PREFIXES = {"f": "f", "p": "p", "n": "n", "u": "u", "m": "m", "k": "k", "meg": "M", "g": "G"}
 SCALES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
