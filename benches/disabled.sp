@@ -27,7 +27,7 @@ Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
 
 .save v(vin) v(vout) i(vin) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.hs) v(xtrte.lo) v(xtrte.mng)
-.save i(vmn)
+.save i(vmn) v(sense) v(xlimit.hold) v(xlimit.mirror) v(xlimit.leg) v(xlimit.excess) v(xlimit.ceiling)
 
 .control
 tran 100n 100u
@@ -46,7 +46,16 @@ let hs_gap = vecmax(abs(v(vin)[first,last] - v(xtrte.hs)[first,last]))
 let lo_gap = vecmax(abs(v(xtrte.lo)[first,last]))
 let in_gap = vecmax(abs(v(trte_in)[first,last]))
 let mng_gap = vecmax(abs(v(xtrte.mng)[first,last]))
-let worst = vecmax(vecmax(vecmax(gate_gap, vecmax(hi_gap, hs_gap)), vecmax(lo_gap, in_gap)), mng_gap) * 1e3
+let excess_gap = vecmax(abs(v(vin)[first,last] - v(xlimit.excess)[first,last]))
+let ceiling_gap = vecmax(abs(v(vin)[first,last] - v(xlimit.ceiling)[first,last]))
+let sense_gap = vecmax(abs(v(sense)[first,last]))
+let hold_gap = vecmax(abs(v(xlimit.hold)[first,last]))
+let mirror_gap = vecmax(abs(v(xlimit.mirror)[first,last]))
+let leg_gap = vecmax(abs(v(xlimit.leg)[first,last]))
+let trte_worst = vecmax(vecmax(vecmax(gate_gap, vecmax(hi_gap, hs_gap)), vecmax(lo_gap, in_gap)), mng_gap)
+let limit_high = vecmax(excess_gap, ceiling_gap)
+let limit_low = vecmax(vecmax(sense_gap, hold_gap), vecmax(mirror_gap, leg_gap))
+let worst = vecmax(trte_worst, vecmax(limit_high, limit_low)) * 1e3
 let vout_end = v(vout)[last] * 1e3
 
 echo "ivin_na = $&ivin"
