@@ -22,7 +22,7 @@ Irest vout 0 10u
 .save v(vout) i(vload)
 
 .control
-dc rload 120 30 -0.1
+dc rload 120 30 -0.25
 write limit.raw
 .endc
 .end

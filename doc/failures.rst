@@ -363,7 +363,7 @@ wrote).
 Fix: a cascode XMNC with its gate on the sense drain holds the leg's drain near 0.4 V at
 every VIN. Its gate cannot go on vout, because vout is near vss in a short and the leg
 would stop (the planted fault cascode_on_vout). The limit at the 10% fall point is now
-21.2 to 22.1 mA over the four corners at VIN 1.6 and 3.3 V (``signoff sim
+20.9 to 21.8 mA over the four corners at VIN 1.6 and 3.3 V (``signoff sim
 signoff/funnel_sink.toml limit --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.6,3.3
 --samples 0``).
 
