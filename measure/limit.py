@@ -15,8 +15,10 @@ def limit_ma(current, vout):
     """Output current at which VOUT has fallen 10% below its value at the lightest load."""
     if len(vout) < MINIMUM_POINTS:
         raise MeasureError(f"the sweep has {len(vout)} points, fewer than {MINIMUM_POINTS}")
-    order = np.argsort(current, kind="stable")
-    current, vout = current[order], vout[order]
+    # The sweep is read from its light-load end in its own order, so a limit that folds back
+    # is not reordered by current.
+    if current[0] > current[-1]:
+        current, vout = current[::-1], vout[::-1]
     if vout[0] <= 0:
         raise MeasureError(f"VOUT at the lightest load is {vout[0]:.4f} V, so nothing is regulated")
     target = FALL * vout[0]
