@@ -28,6 +28,13 @@ XMRG ramp disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.6
 * about a quarter of it into VOUT through the 30 pF of fs_comp.
 XMOD vout disable vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    ; sinks that coupling current at VIN 0.8 V
 
+* MINIMUM LOAD
+* With no load beyond the divider the loop has no phase margin (-14.5 deg at tt, VIN 3.3 V)
+* and VOUT relaxes between the window's low side and MN. A sink on nbias keeps 5 uA on the
+* pass device, where the margin is 47 deg at the worst corner. It is cut with nbias while
+* disabled.
+XMBL vout nbias vss vss sg13_hv_nmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u    ; 50 nbias units, 5 uA
+
 * ESTIMATED WIRE LOADS
 Cvref_soft vref_soft vss 5f
 Cvout vout vss 20f
