@@ -9,7 +9,7 @@ from .dropout import dropout_mv
 from .line import line_figures
 from .loop import margins, read_loop_gain
 from .rawfile import MeasureError, Raw
-from .static import static_figures, tied_figures
+from .static import no_load_figures, static_figures, tied_figures
 from .step import step_figures
 
 
@@ -68,6 +68,11 @@ def static(arguments):
     return figures, []
 
 
+def no_load(arguments):
+    raw = Raw(signoff_path(arguments.raw, "no_load.raw"))
+    return no_load_figures(raw.vector("time"), raw.vector(arguments.vout), -raw.vector(arguments.supply)), []
+
+
 def tied(arguments):
     raw = Raw(signoff_path(arguments.raw, "tied_enable.raw"))
     return tied_figures(raw.vector("time"), raw.vector(arguments.vout), raw.vector(arguments.bias)), []
@@ -103,6 +108,12 @@ def parser():
     command.add_argument("--load", default="i(vload)", help="load current vector, positive out of vout")
     command.add_argument("--sink", default=SINK, help="vectors that add up to MN's drain current, comma separated")
     command.set_defaults(run=static)
+
+    command = subcommands.add_parser("no_load", help="VOUT, its ripple and the VIN current with no load")
+    command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/no_load.raw)")
+    command.add_argument("--vout", default="v(vout)", help="output voltage vector")
+    command.add_argument("--supply", default="i(vin)", help="current of the VIN source, negative when it supplies")
+    command.set_defaults(run=no_load)
 
     command = subcommands.add_parser("tied", help="start-up with en tied to vin and the bias late")
     command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/tied_enable.raw)")

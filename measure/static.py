@@ -6,6 +6,7 @@ from .step import band_entry, crossing, window
 TARGET = 1.2  # V
 TOLERANCE = 0.03  # of the target
 AVERAGE = 50e-6  # s, the settled window at the end of the record
+QUIET = 20e-6  # s, the window of the no-load figures at the end of the record
 
 
 def mean_over(t, y, start, stop):
@@ -33,6 +34,17 @@ def startup(t, vout, start):
     return settled - start
 
 
+def startup_fall(t, vout, start):
+    """Largest fall of VOUT below its running maximum from start until it first reaches the band."""
+    floor = TARGET * (1 - TOLERANCE)
+    after = t >= start
+    reached = np.flatnonzero(after & (vout >= floor))
+    if reached.size == 0:
+        raise MeasureError(f"VOUT never reaches {floor:.3f} V after {start * 1e6:.1f} us")
+    rise = vout[after & (np.arange(len(t)) <= reached[0])]
+    return (np.maximum.accumulate(rise) - rise).max()
+
+
 def static_figures(t, vout, enable, supply, load, sink):
     """Operating point over the last AVERAGE of a start-up from enable.
 
@@ -48,6 +60,20 @@ def static_figures(t, vout, enable, supply, load, sink):
         "imn_na": np.abs(window(t, sink, start, t[-1])[1]).max() * 1e9,
         "startup_us": startup(t, vout, rising_edge(t, enable, "en")) * 1e6,
         "vout_peak": vout[enabled].max(),
+        "startup_fall_mv": startup_fall(t, vout, rising_edge(t, enable, "en")) * 1e3,
+    }
+
+
+def no_load_figures(t, vout, supply):
+    """VOUT and the VIN current over the last QUIET of a start-up with no load on vout."""
+    start = t[-1] - QUIET
+    if start <= t[0]:
+        raise MeasureError(f"the record is shorter than {QUIET * 1e6:.0f} us")
+    values = window(t, vout, start, t[-1])[1]
+    return {
+        "vout": mean_over(t, vout, start, t[-1]),
+        "ripple_mv": (values.max() - values.min()) * 1e3,
+        "ivin_ua": mean_over(t, supply, start, t[-1]) * 1e6,
     }
 
 

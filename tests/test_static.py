@@ -3,7 +3,7 @@ import math
 import pytest
 
 from measure.rawfile import MeasureError, Raw
-from measure.static import static_figures, tied_figures
+from measure.static import no_load_figures, startup_fall, static_figures, tied_figures
 from simulation import run_measure, simulate
 
 SINK = ["--sink", "i(vsink)"]
@@ -70,6 +70,83 @@ def test_late_startup_fails(tmp_path):
     assert printed == {}
 
 
+# START-UP FALL
+
+
+def test_monotonic_rise_has_no_fall(tmp_path):
+    simulate("static.sp", tmp_path, ["static.raw"])
+    figures = static(tmp_path)
+    assert figures["startup_fall_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_dip_during_rise_is_measured(tmp_path):
+    # A 45 mV dip 30 us after the edge, where VOUT is still below the band. The exponential rises
+    # by a little over 1 mV during the dip's 200 ns descent, which the expected value takes off.
+    deck = simulate("static.sp", tmp_path, ["static.raw"], tbump1=35.05e-6, bump1=-0.045)
+    figures = static(tmp_path)
+    start, tau, final = deck["ten"] + deck["tedge"] / 2, deck["tau"], deck["vfinal"]
+    rise = final * (math.exp(-(deck["tbump1"] - 200e-9 - start) / tau) - math.exp(-(deck["tbump1"] - start) / tau))
+    assert final * (1 - math.exp(-(deck["tbump1"] - start) / tau)) < 1.164
+    assert figures["startup_fall_mv"] == pytest.approx((0.045 - rise) * 1e3, abs=0.2)
+    assert figures["startup_fall_mv"] > 43
+
+
+def test_dip_after_the_band_is_not_counted(tmp_path):
+    simulate("static.sp", tmp_path, ["static.raw"], tbump1=100e-6, bump1=-0.045)
+    figures = static(tmp_path)
+    assert figures["startup_fall_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_rise_that_never_reaches_the_band_fails(tmp_path):
+    simulate("static.sp", tmp_path, ["static.raw"], vfinal=1.15)
+    raw = Raw(tmp_path / "static.raw")
+    with pytest.raises(MeasureError, match="never reaches"):
+        startup_fall(raw.vector("time"), raw.vector("v(vout)"), 5.05e-6)
+    code, printed, _ = run_measure("static", *SINK, signoff_dir=tmp_path)
+    assert code != 0
+    assert printed == {}
+
+
+# NO LOAD
+
+
+def no_load(folder):
+    code, printed, diagnostics = run_measure("no_load", signoff_dir=folder)
+    assert code == 0, diagnostics
+    raw = Raw(folder / "no_load.raw")
+    figures = no_load_figures(raw.vector("time"), raw.vector("v(vout)"), -raw.vector("i(vin)"))
+    assert printed == pytest.approx(figures, rel=1e-5, abs=1e-9)
+    return printed
+
+
+def test_quiet_output_and_supply_current(tmp_path):
+    deck = simulate("static.sp", tmp_path, ["no_load.raw"])
+    figures = no_load(tmp_path)
+    assert figures["vout"] == pytest.approx(deck["vfinal"], abs=1e-4)
+    assert figures["ripple_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["ivin_ua"] == pytest.approx((deck["iload"] + deck["ignd"]) * 1e6, rel=0.01)
+
+
+def test_cycle_in_the_last_window_is_caught(tmp_path):
+    simulate("static.sp", tmp_path, ["no_load.raw"], tbump1=285e-6, bump1=0.1, tbump2=292e-6, bump2=-0.05)
+    figures = no_load(tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(150, abs=0.5)
+
+
+def test_cycle_before_the_last_window_is_not_counted(tmp_path):
+    simulate("static.sp", tmp_path, ["no_load.raw"], tbump1=250e-6, bump1=0.1)
+    figures = no_load(tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_short_no_load_record_fails(tmp_path):
+    simulate("static.sp", tmp_path, ["no_load.raw"], tstop=15e-6)
+    code, printed, diagnostics = run_measure("no_load", signoff_dir=tmp_path)
+    assert code != 0
+    assert printed == {}
+    assert "shorter" in diagnostics
+
+
 # TIED ENABLE
 
 
@@ -98,7 +175,9 @@ def test_tied_output_before_bias_is_reported(tmp_path):
 # DAMAGED INPUTS
 
 
-@pytest.mark.parametrize("command, raw", [("static", "static.raw"), ("tied", "tied_enable.raw")])
+@pytest.mark.parametrize(
+    "command, raw", [("static", "static.raw"), ("tied", "tied_enable.raw"), ("no_load", "no_load.raw")]
+)
 def test_truncated_raw_fails(tmp_path, command, raw):
     simulate("static.sp", tmp_path, [raw])
     path = tmp_path / raw
@@ -111,7 +190,7 @@ def test_truncated_raw_fails(tmp_path, command, raw):
         Raw(path)
 
 
-@pytest.mark.parametrize("command", ["static", "tied"])
+@pytest.mark.parametrize("command", ["static", "tied", "no_load"])
 def test_missing_file_fails(tmp_path, command):
     code, printed, diagnostics = run_measure(command, signoff_dir=tmp_path)
     assert code != 0

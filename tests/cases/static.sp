@@ -1,4 +1,4 @@
-Synthetic start-up, written to static.raw and tied_enable.raw by ngspice from tests/cases/static.sp for the tests of the static measure
+Synthetic start-up, written to static.raw, no_load.raw and tied_enable.raw by ngspice from tests/cases/static.sp for the tests of the static measure
 * VOUT rises exponentially from the enable edge (or from the bias arrival) with a known tau.
 * The tests change the .param lines below and read them back.
 
@@ -42,5 +42,6 @@ rmark mark 0 1k
 run
 write static.raw v(vout) v(en) i(vload) i(vin) i(vsink)
 write tied_enable.raw v(vout) i(vbias_sense)
+write no_load.raw v(vout) v(en) i(vin)
 .endc
 .end
