@@ -335,3 +335,56 @@ than at one device.
 
 Fix: two switches on disable hold lim and ramp at vss while disabled, beside the other
 holds of the design. The failing seeds then converged.
+
+Relaxation cycle with no load
+-----------------------------
+
+With no load beyond the divider (0.67 uA), VOUT ran in a relaxation cycle of about 20 us
+at VIN 3.3 V, 198 mV peak to peak at tt and 205 mV at ss_cold (``signoff sim
+signoff/funnel_sink.toml no_load --corner tt,ss_cold --samples 0 --at vdd=3.3``). The
+window's low side and MN fired in turn. The loop bench with the load source set to zero
+gave the cause. The phase margin falls with the load current, and at tt and VIN 3.3 V it
+was -14.5 deg at no load, 12.3 deg at 1 uA, 26.2 deg at 2 uA, 35.7 deg at 3 uA and
+48.5 deg at 5 uA. The linear loop is unstable and the window's thresholds bound the swing.
+
+Fix: fs_softstart sinks 50 nbias units from vout (4.8 uA at tt), which sets the lightest
+load the loop ever sees. The sink is cut with nbias while disabled. The phase margin at
+no load is now 46.5 deg at worst (ss_hot, VIN 3.3 V) and at 10 uA at least 71.0 deg
+(``signoff sim signoff/funnel_sink.toml loop --corner CORNER --samples 0 --at
+vdd=1.6,3.3 --at iload=0,10u``). The no-load bench reads a ripple under 0.05 mV at every
+corner. The cost is ground current: 14.41 uA at tt, VIN 3.0 V and 10 uA of load, up from
+9.59 uA, against 16 uA.
+
+Start-up fell back before reaching the band
+-------------------------------------------
+
+The static bench's largest fall of VOUT between en and VOUT first reaching 1.164 V was
+105 to 242 mV at tt and ss_cold, against 10 mV (``signoff sim signoff/funnel_sink.toml
+static --corner tt,ss_cold --samples 0``). Saved waveforms at tt show two causes:
+
+- When disable falls, the edge node of the VIN edge boost is released from vin while its
+  rest level is about 0.6 V lower. The fall comparator takes this for a VIN fall, and for
+  about 1.5 us the fall mirror pulls the gate down by 0.35 V. VOUT is free by then, so the
+  gate couples through the 30 pF of fs_comp into the 100 pF output and VOUT dips to
+  -77 mV at 10 uA of load (-7 mV at 10 mA), also with the low side held off.
+- While vref_soft is below the OTA's input range, the tail has no headroom and the copy
+  reads under half its balanced value. The low side pulls the gate down, VOUT jumps to
+  0.8 to 0.9 V, and the window then holds VOUT near the level where the copy crosses half
+  its balanced value. At VIN 3.3 V and 10 uA MN fires three times, and VOUT falls by up to
+  240 mV before vref_soft enters the input range near 0.75 V.
+
+Attempts, each an ideal source in a copy of the static bench, at tt with ``--samples 0``:
+
+1. The low side held off by an ideal source until 40 us. The release dip of the edge
+   boost remained (77 mV at 10 uA) and the gate did not move until vref_soft passed about
+   0.6 V.
+2. The filter held at 0.75 V instead of vss while disabled, so the soft start begins
+   inside the input range. The ripple is gone and VOUT reaches 1.164 V about 35 us after
+   en instead of 50 us, but the low side still fires at release because VOUT starts at 0 V.
+   The fall was 35 to 45 mV at 10 mA (VOUT overshoots the target by that much when the
+   low side lets go) and 83 mV at 10 uA (the release dip).
+3. The filter held at 0.6 V. Falls of 41 to 93 mV, VOUT at 1.164 V 40 us after en.
+
+Not mended yet. A start-up without a fall needs both the edge node released at its rest
+level and the low side held off until VOUT has come within the OTA's control, and both
+are in fs_trte.
