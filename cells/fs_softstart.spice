@@ -30,10 +30,9 @@ XMOD vout disable vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.3
 
 * MINIMUM LOAD
 * With no load beyond the divider the loop has no phase margin (-14.5 deg at tt, VIN 3.3 V)
-* and VOUT relaxes between the window's low side and MN. A sink on nbias keeps 5 uA on the
-* pass device, where the margin is 47 deg at the worst corner. It is cut with nbias while
-* disabled.
-XMBL vout nbias vss vss sg13_hv_nmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u    ; 50 nbias units, 5 uA
+* and VOUT relaxes between the window's low side and MN. A resistor keeps about 5 uA on the
+* pass device, which leaves 44 deg at ss_cold, where the sheet resistance is highest.
+XRBL vout vss vss rhigh w=0.5u l=74u b=0    ; 240 kOhm, 5 uA at tt
 
 * ESTIMATED WIRE LOADS
 Cvref_soft vref_soft vss 5f
