@@ -365,9 +365,10 @@ and not from the added load. Any change of the netlist can move it onto another 
 Start-up fell back before reaching the band
 -------------------------------------------
 
-The static bench's largest fall of VOUT between en and VOUT first reaching 1.164 V was
-105 to 242 mV at tt and ss_cold, against 10 mV (``signoff sim signoff/funnel_sink.toml
-static --corner tt,ss_cold --samples 0``). Saved waveforms at tt show two causes:
+The static bench's largest fall of VOUT between en and VOUT first reaching 1.164 V is
+84 to 290 mV over the static rows' 384 runs, against 10 mV (``signoff sim
+signoff/funnel_sink.toml static -j 2 --samples 16``). Saved waveforms at tt show two
+causes:
 
 - When disable falls, the edge node of the VIN edge boost is released from vin while its
   rest level is about 0.6 V lower. The fall comparator takes this for a VIN fall, and for
@@ -395,3 +396,13 @@ Attempts, each an ideal source in a copy of the static bench, at tt with ``--sam
 Not mended yet. A start-up without a fall needs both the edge node released at its rest
 level and the low side held off until VOUT has come within the OTA's control, and both
 are in fs_trte.
+
+Model error with the minimum load in Rdiv
+-----------------------------------------
+
+With the minimum-load resistor the transistors' release at tt shortened from 1.65 to
+1.60 us. Adding the resistor to the model's Rdiv (fs_softstart in the passives deck)
+lengthened the model's release from 1.80 to 1.89 us, and the recovery error rose to 18.2%
+against 15% (``signoff sim signoff/funnel_sink.toml model --corner tt``).
+
+Fix: the passives deck measures the divider alone, as before. The error is then 12.7%.
