@@ -405,4 +405,6 @@ With the minimum-load resistor the transistors' release at tt shortened from 1.6
 lengthened the model's release from 1.80 to 1.89 us, and the recovery error rose to 18.2%
 against 15% (``signoff sim signoff/funnel_sink.toml model --corner tt``).
 
-Fix: the passives deck measures the divider alone, as before. The error is then 12.7%.
+The passives deck keeps measuring the divider alone, so the model leaves out the 5 uA of
+the resistor, and the error is 12.7%. Why the model's release slows with more load is
+still open.
