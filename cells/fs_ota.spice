@@ -8,9 +8,9 @@ XM1 gate vref tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd
 XM2 mir vfb tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    ; as XM1, matched pair
 
 * MIRROR LOAD AND COPY
-XM3 mir mir vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; VSG about 0.8 V at 2 uA
-XM4 gate mir vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; as XM3, matched load
-XM5 copy mir vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; half of the diode side, 1 uA
+XM3 mir mir vin vin sg13_hv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u   ; VSG about 0.8 V at 2 uA
+XM4 gate mir vin vin sg13_hv_pmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u    ; as XM3, matched load
+XM5 copy mir vin vin sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u    ; half of the diode side, 1 uA
 
 * DISABLE
 XMIP enable_n disable vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; local inverter, minimum rated length

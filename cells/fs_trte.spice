@@ -1,10 +1,10 @@
 .subckt fs_trte vin vss vout gate trte_in nbias pbias disable
 
 * INPUT MIRROR
-XMI0 trte_in trte_in vss vss sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; long, strong inversion at 1 uA against DIBL
-XMI1 hi trte_in vss vss sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; 1:1 to the pull-up comparator
-XMI2 lo trte_in vss vss sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; 1:1 to the low comparator
-XMI3 hs trte_in vss vss sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; 1:1 to the sink comparator
+XMI0 trte_in trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; long, strong inversion at 1 uA against DIBL
+XMI1 hi trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; 1:1 to the pull-up comparator
+XMI2 lo trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; 1:1 to the low comparator
+XMI3 hs trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; 1:1 to the sink comparator
 
 * THRESHOLD SOURCES
 XMT1 hi pbias vin vin sg13_hv_pmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u    ; 1.5x balanced copy, 3 pbias units

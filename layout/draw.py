@@ -25,9 +25,9 @@ OTA = {
     "XM0": ("n", "tail", "nbias", "vss", 40, 2, 40),
     "XM1": ("n", "gate", "vref", "tail", 10, 1, 2),
     "XM2": ("n", "mir", "vfb", "tail", 10, 1, 2),
-    "XM3": ("p", "mir", "mir", "vin", 8, 2, 1),
-    "XM4": ("p", "gate", "mir", "vin", 8, 2, 1),
-    "XM5": ("p", "copy", "mir", "vin", 4, 2, 1),
+    "XM3": ("p", "mir", "mir", "vin", 8, 2, 4),
+    "XM4": ("p", "gate", "mir", "vin", 8, 2, 4),
+    "XM5": ("p", "copy", "mir", "vin", 4, 2, 2),
     "XMIP": ("p", "enable_n", "disable", "vin", 1, 0.5, 1),
     "XMIN": ("n", "enable_n", "disable", "vss", 0.5, 0.6, 1),
     "XMPG": ("p", "gate", "enable_n", "vin", 20, 0.5, 4),
@@ -35,10 +35,10 @@ OTA = {
 }
 
 TRTE = {
-    "XMI0": ("n", "trte_in", "trte_in", "vss", 3, 6, 1),
-    "XMI1": ("n", "hi", "trte_in", "vss", 3, 6, 1),
-    "XMI2": ("n", "lo", "trte_in", "vss", 3, 6, 1),
-    "XMI3": ("n", "hs", "trte_in", "vss", 3, 6, 1),
+    "XMI0": ("n", "trte_in", "trte_in", "vss", 3, 6, 2),
+    "XMI1": ("n", "hi", "trte_in", "vss", 3, 6, 2),
+    "XMI2": ("n", "lo", "trte_in", "vss", 3, 6, 2),
+    "XMI3": ("n", "hs", "trte_in", "vss", 3, 6, 2),
     "XMT1": ("p", "hi", "pbias", "vin", 12, 4, 3),
     "XMT2": ("p", "lo", "pbias", "vin", 4, 4, 1),
     "XMT3": ("p", "hs", "pbias", "vin", 12, 4, 3),
@@ -86,6 +86,9 @@ COMP_RZ = ("gate", "cz", 1, 77)
 # PLACEMENT
 # Rows run bottom to top. "XM0/4" is one of four equal parts of XM0, and "~XM1/2" is a
 # shorted dummy of that size on the row's rail. Each row's channel lists its tracks in order.
+# The mirrors of fs_ota (XM3 to XM5) and of fs_trte (XMI0 to XMI3) fill two rows each, the
+# second in the reverse order of the first. The parts of every device are then placed
+# point-symmetric about the centre of the two rows, where the diode's centroid lies too.
 
 OTA_ROWS = [
     ("XM0/4", "vss nbias tail"),
@@ -93,9 +96,10 @@ OTA_ROWS = [
     ("XM0/4", "vss nbias tail"),
     ("XM0/4", "vss nbias tail"),
     ("~XM1/2 XM1/2 XM2/2 XM2/2 XM1/2 ~XM1/2 XMIN", "vss tail vref vfb gate mir disable enable_n"),
-    ("~XM3 XM3 XM5 XM4 ~XM3 XMPM XMIP XMPG", "vin mir gate copy enable_n disable"),
+    ("~XM3/4 XM4/4 XM3/4 XM5/2 XM4/4 XM3/4 ~XM3/4 XMPM XMIP XMPG", "vin mir gate copy enable_n disable"),
+    ("~XM3/4 XM3/4 XM4/4 XM5/2 XM3/4 XM4/4 ~XM3/4", "vin mir gate copy"),
 ]
-OTA_SPINES = "vss vin nbias tail gate mir disable enable_n"
+OTA_SPINES = "vss vin nbias tail gate mir copy disable enable_n"
 OTA_PROBES = "tail mir"
 
 TRTE_ROWS = [
@@ -104,7 +108,8 @@ TRTE_ROWS = [
     ("XMLSA XMEB XMRB XMFK", "vss nbias pulldowna edge fallref fall"),
     ("XMLSB XMFD XMLF XMHF", "vss nbias pulldownb gate fall disable"),
     ("XMLWA XMLWB", "gate pulldowna pulldownb vss lo"),
-    ("~XMI0 XMI3 XMI0 XMI1 XMI2 ~XMI0 XMHL", "hi hs trte_in disable vss lo"),
+    ("~XMI0/2 XMI1/2 XMI0/2 XMI2/2 XMI3/2 ~XMI0/2 XMHL", "hi hs trte_in disable vss lo"),
+    ("~XMI0/2 XMI3/2 XMI2/2 XMI0/2 XMI1/2 ~XMI0/2", "hi hs trte_in vss lo"),
     ("~XMT2 XMT1/3 XMT3/3 XMT3/3 XMT2 XMT1/3 XMT1/3 XMT3/3 ~XMT2", "hs hi pbias vin lo"),
     ("XMUS XMUE XMUW XMED", "vin pbias edge pullup gate hi"),
     ("XMA XMR XMF XMHE", "vin rail fallref edge fall enable"),

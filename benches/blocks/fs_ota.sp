@@ -19,7 +19,7 @@ XMNDIODE nbias nbias 0 0 sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XDUT vin 0 vref vfb nbias disable gate copy fs_ota
 
 * NEXT STAGES
-XMI0 copy copy 0 0 sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMI0 copy copy 0 0 sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 Xpass vin gate vout fs_pass
 Xdiv vout tap 0 fs_divider
 Iload vout 0 {iload}
