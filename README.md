@@ -80,21 +80,33 @@ source in fs_trte's vout pin, because the extracted fs_trte keeps no device name
 `layout/draw.py` draws fs_ota, fs_trte and fs_comp from the PDK's PCells into
 `build/layout/` (`make layout`). The devices stand in hand-placed rows with a substrate or
 well tie beside each row, and every net runs on its own track above the row and on a
-vertical Metal3 spine beside the cell. The OTA's input pair is an ABBA row with dummies, the
-PMOS load and the copy device share one row between dummies, and the threshold sources of
-fs_trte are placed so that each is common-centroid. fs_comp is a 6 by 4 array of MIM units
+vertical Metal3 spine beside the cell. The OTA's input pair is an ABBA row with dummies.
+The PMOS load XM4 and the copy device XM5 are split into 2 um fingers and placed
+common-centroid with their diode XM3 in two rows, the second in the reverse order of the
+first, with a dummy at each row end. The input mirror of fs_trte (the diode XMI0 and its
+copies XMI1 to XMI3) is placed the same way in two rows of 1.5 um fingers, and its threshold
+sources are placed so that each is common-centroid. fs_comp is a 6 by 4 array of MIM units
 with Rz beside it.
 
 | cell | width x height | area | DRC | LVS |
 |---|---|---|---|---|
-| fs_ota | 33.3 x 64.3 um | 2139 um2 | 0 errors | match |
-| fs_trte | 61.4 x 218.7 um | 13422 um2 | 0 errors | match |
+| fs_ota | 40.4 x 71.8 um | 2903 um2 | 0 errors | match |
+| fs_trte | 61.4 x 227.1 um | 13937 um2 | 0 errors | match |
 | fs_comp | 208.6 x 130.8 um | 27289 um2 | 0 errors | match |
 
 `layout/rules.py` measures two of the PDK's rules on the drawn cells with the project's own
 code (`make rules`): every part of an N+ area outside a well within 20 um of a substrate tie
 (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The worst tie
 distance is 11.2 um in fs_trte, and no wide line comes within its space.
+
+The PDK's mismatch models have no gradients, so the gain of a common-centroid placement does
+not show in simulation. The runs show that splitting the mirrors into fingers does not widen
+the spread of the thresholds beyond the sampling error. Over 192 samples at tt and VIN 1.6 V
+the high threshold spreads by 0.078 times the balanced copy (sigma) and the low threshold by
+0.027, against 0.074 and 0.025 with the single-finger mirrors placed before. The samples are
+three draws of 64, from
+`signoff sim signoff/funnel_sink.toml trte_block --corner tt --at vdd=1.6 --samples 64`
+and the same command with `--seed 2` and `--seed 3`.
 
 ![fs_ota](doc/figures/layout_fs_ota.png) ![fs_trte](doc/figures/layout_fs_trte.png) ![fs_comp](doc/figures/layout_fs_comp.png)
 
