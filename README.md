@@ -108,6 +108,13 @@ three draws of 64, from
 `signoff sim signoff/funnel_sink.toml trte_block --corner tt --at vdd=1.6 --samples 64`
 and the same command with `--seed 2` and `--seed 3`.
 
+The second rows lengthen the tracks of the mirror nets. Extraction gives 17 fF more on mir,
+11 fF more on gate and 16 fF more on trte_in, and the load step at VIN 1.8 V undershoots by
+about 7 mV more at every corner (331.4 mV at ss_hot, from
+`signoff sim signoff/funnel_sink.toml step --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.8 --samples 0`).
+Simulated from the schematics (the same command with `--schematic --corner tt`), the split
+devices move the undershoot at tt by 0.4 mV only, which points to the added wiring.
+
 ![fs_ota](doc/figures/layout_fs_ota.png) ![fs_trte](doc/figures/layout_fs_trte.png) ![fs_comp](doc/figures/layout_fs_comp.png)
 
 ## Results
