@@ -335,3 +335,18 @@ than at one device.
 
 Fix: two switches on disable hold lim and ramp at vss while disabled, beside the other
 holds of the design. The failing seeds then converged.
+
+Operating point lost after the mirrors were split
+-------------------------------------------------
+
+With XM3 to XM5 and XMI0 to XMI3 split into fingers, 3 of 384 static runs gave no value
+(ss_cold, VIN 3.3 V, seed 5 at every load), with the same symptom as above: the disabled
+operating point did not converge, every node read NaN and the transient stopped with
+'timestep too small' (``signoff sim signoff/funnel_sink.toml static --corner
+tt,ss_cold,ss_hot,ff_hot -j 2``). The same 16 seeds converge before the split
+(``--corner ss_cold --at vdd=3.3 --at iload=10u``). The split devices draw mismatch values
+of their own, and the fs_ota and fs_trte nodes carry more wiring, so either may have moved
+the disabled state out of reach of Newton iteration. Another draw of 16 seeds at the same
+condition (``--seed 2``) converges at every seed.
+
+The cause is not found yet, and the static rows are not met on this revision until it is.
