@@ -10,7 +10,7 @@ Xota vin 0 vref vfb nbias disable gate copy fs_ota
 
 * TRTE INPUT REPLICA
 Vcopy copy copyload 0
-XMload copyload copyload 0 0 sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMload copyload copyload 0 0 sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 
 .control
 set num_threads=1
