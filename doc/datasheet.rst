@@ -34,8 +34,9 @@ Block diagram
     ibias ─►                                                      │
                                                                   ▼
     vref ──► fs_softstart ── vref_soft ──► fs_ota (+) ── gate ──► fs_pass ──┬──► vout
-             (2 MOhm, 4 pF)     vfb ──► fs_ota (-)    ▲  ▲                   │
-                                         │ copy       │  │ window and        │
+             (2 MOhm, 4 pF)     vfb ──► fs_ota (-)    ▲  ▲  ▲                │
+                                         │ copy       │  │  fs_limit         │
+                                         │            │  │ window and        │
                                          ▼            │  │ VIN edge boost    │
                        fs_trte: window at 0.5x and 1.5x of the copy, MN ◄────┤
                                          ▲ trte_in                           │

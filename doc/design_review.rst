@@ -14,7 +14,10 @@ no part in it (cases A1 onwards).
 
 The plan for the current limit and the drawn regulator was read by one more reviewer, by
 hand estimate (cases C1 to C9). The cases of the limit are in the table below. Those of the
-drawn regulator (C1, C2, C7, C9) wait for its layout.
+drawn regulator (C1, C2, C7, C9) wait for its layout and stand in ``signoff/pending``.
+
+The drawn core was reviewed once more by reading every cell, bench and document and with
+benches of the reviewer's own at the four corners (cases D1 to D7).
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +241,48 @@ drawn regulator (C1, C2, C7, C9) wait for its layout.
      - The sense device is one whole 15 um finger. Its dummies must sit on their own diffusion
        when fs_pass is drawn.
      - ``limit_sense_ratio`` on fs_pass beside fs_limit, LVS of fs_pass when drawn
+   * - D1
+     - The TRTE input mirror (XMI0 to XMI3) and the OTA's copy device XM5 were single fingers in
+       plain rows, so the ratios that set the thresholds were not common-centroid.
+     - minor
+     - Each device is split into equal fingers, and each output is placed common-centroid with
+       its diode in two rows, with dummies at the row ends.
+     - LVS of fs_trte and fs_ota, ``trte_threshold_high`` and ``trte_threshold_low`` over 16
+       seeds, the core rows in ``signoff/core.toml``
+   * - D2
+     - Power-up was run at one VIN ramp of 100 us only, although the VIN edge boost and the
+       ramp compensation each serve a range of rates.
+     - serious
+     - The ramp compensation's cap is raised from 10 to 20 nA. The dropout exit of ramps near
+       160 to 320 us at ff_hot is not mended (three attempts in the design failures).
+     - ``vin_ramp_rates`` (pending), ``vin_ramp_overshoot`` at 100 us
+   * - D3
+     - At start-up VOUT jumped to about 0.85 V and rippled by about 45 mV before it followed the
+       soft start, because the window's low side toggled while vref_soft was below the OTA's
+       input range. A fall boost fired by the edge node's release adds to it.
+     - minor
+     - Not mended. Both causes are traced to fs_trte, and the attempts are in the design
+       failures.
+     - ``startup_fall`` (pending)
+   * - D4
+     - Release recovery over 16 seeds at ss_hot reached 4.43 us against 5 us, shown by no row.
+     - minor
+     - A row holds it. The aim of 3.5 us is not reached.
+     - ``release_recovery_mismatch_hot``
+   * - D5
+     - The mean of rise and release recovery missed its stretch row and was printed only in
+       signoff's notes.
+     - minor
+     - It stands in ``signoff/pending`` under a key of the project's own, with its figure.
+     - ``mean_recovery`` (stretch)
+   * - D6
+     - With no load beyond the divider VOUT ran in a relaxation cycle of about 25 us, 124 to
+       215 mV peak to peak, because the loop has no phase margin below a few uA.
+     - serious
+     - A 200 kOhm minimum load in fs_softstart, about 6 uA at tt, which costs as much ground current.
+     - ``no_load_vout`` and ``no_load_ripple`` at every corner, ``ground_current``
+   * - D7
+     - The block diagrams gave the soft start 1.5 pF where fs_softstart holds 4 pF.
+     - minor
+     - The diagrams say 4 pF.
+     - a reading of the block diagrams in the README and the datasheet

@@ -431,13 +431,17 @@ gave the cause. The phase margin falls with the load current, and at tt and VIN 
 was -14.5 deg at no load, 12.3 deg at 1 uA, 26.2 deg at 2 uA, 35.7 deg at 3 uA and
 48.5 deg at 5 uA. The linear loop is unstable and the window's thresholds bound the swing.
 
-Fix: a 240 kOhm rhigh resistor in fs_softstart from vout to vss sets the lightest load
-the loop ever sees to about 5 uA. The phase margin at no load is now 43.9 deg at worst
-(ss_cold, VIN 3.3 V, where the sheet resistance is highest) and at 10 uA at least 72.1 deg
-(``signoff sim signoff/funnel_sink.toml loop --corner CORNER --samples 0 --at
-vdd=1.6,3.3 --at iload=0,10u``). The no-load bench reads a ripple under 0.05 mV at every
-corner. The cost is ground current: 14.61 uA at tt, VIN 3.0 V and 10 uA of load, up from
-9.59 uA, against 16 uA.
+Fix: a rhigh resistor in fs_softstart from vout to vss sets the lightest load the loop
+ever sees. At 240 kOhm (about 5 uA) the phase margin at no load was 43.9 deg at worst
+(ss_cold, VIN 3.3 V, where the sheet resistance is highest), but over 16 seeds at that
+corner two still cycled, 292 mV peak to peak (``signoff sim signoff/funnel_sink.toml
+no_load``). At 200 kOhm (about 6 uA at tt) the phase margin at no load is 49.5 deg at
+ss_cold and VIN 3.3 V, and 75.6 deg at 10 uA (``signoff sim signoff/funnel_sink.toml loop
+--corner ss_cold --samples 0 --at vdd=3.3 --at iload=0,10u``), and the 32 seeds at ss_cold
+and tt, VIN 3.3 V, read a ripple of at most 0.05 mV (``signoff sim
+signoff/funnel_sink.toml no_load --corner ss_cold,tt --at vdd=3.3``). The cost is ground
+current: 15.87 uA at tt, VIN 3.0 V and 10 uA of load, up from 9.59 uA, against 16 uA
+(``signoff sim signoff/funnel_sink.toml static --corner tt --at vdd=3.0 --at iload=10u``).
 
 A sink of 50 nbias units was tried first (46.5 deg at worst, 14.41 uA). With it the
 tied-enable run at tt stopped at 8.2 us with 'timestep too small' at node vref, and so did
@@ -484,12 +488,12 @@ are in fs_trte.
 Model error with the minimum load in Rdiv
 -----------------------------------------
 
-With the minimum-load resistor the transistors' release at tt shortened from 1.65 to
-1.60 us. Adding the resistor to the model's Rdiv (fs_softstart in the passives deck)
-lengthened the model's release from 1.80 to 1.89 us, and the recovery error rose to 18.2%
-against 15% (``signoff sim signoff/funnel_sink.toml model --corner tt``).
+With the minimum-load resistor (240 kOhm then) the transistors' release at tt shortened
+from 1.65 to 1.60 us. Adding the resistor to the model's Rdiv (fs_softstart in the
+passives deck) lengthened the model's release from 1.80 to 1.89 us, and the recovery error
+rose to 18.2% against 15% (``signoff sim signoff/funnel_sink.toml model --corner tt``).
 
-The passives deck keeps measuring the divider alone, so the model leaves out the 5 uA of
+The passives deck keeps measuring the divider alone, so the model leaves out the 6 uA of
 the resistor, and the error is 12.7%. Why the model's release slows with more load is
 still open.
 

@@ -2,13 +2,14 @@
 
 funnel-sink is a capless low-dropout regulator for an always-on 1.2 V domain on IHP SG13G2.
 It runs from VIN 1.6 to 3.3 V, delivers 10 uA to 10 mA into 100 pF of on-chip MIM
-capacitance and draws about 9 uA of ground current. A PMOS pass device answers a load step
+capacitance and draws just under 16 uA of ground current, 6 uA of it in a minimum load. A PMOS pass device answers a load step
 quickly, but with a light load left after a release only that load would pull VOUT back
 down. A Transient Recovery Time Enhancement (TRTE) path makes the output push-pull during
 such an overshoot: it compares a copy of the error amplifier's feedback-side current with
 1.5 times its balanced value, sinks VOUT through an NMOS (MN) and pulls the pass gate up.
 Below 0.5 times the balanced value it pulls the gate down instead. At rest both sides are
-off and the regulator is class A.
+off and the regulator is class A. A current limit holds the output current near 21 mA into
+a short.
 
 The technique follows a paper on a low-quiescent-current LDO regulator with transient
 recovery time enhancement, fabricated in a 0.5 um CMOS process.
@@ -22,8 +23,9 @@ recovery time enhancement, fabricated in a 0.5 um CMOS process.
  ibias ─►                                                      │
                                                                ▼
  vref ──► fs_softstart ── vref_soft ──► fs_ota (+) ── gate ──► fs_pass ──┬──► vout
-          (2 MOhm, 4 pF)     vfb ──► fs_ota (-)    ▲  ▲                   │
-                                      │ copy       │  │ window and        │
+          (2 MOhm, 4 pF)     vfb ──► fs_ota (-)    ▲  ▲  ▲                │
+                                      │ copy       │  │  fs_limit         │
+                                      │            │  │ window and        │
                                       ▼            │  │ VIN edge boost    │
                     fs_trte: window at 0.5x and 1.5x of the copy, MN ◄────┤
                                       ▲ trte_in                           │
@@ -48,11 +50,12 @@ only connects them.
 | block | contents | view in sign-off |
 |---|---|---|
 | fs_bias | enable buffer, nbias and pbias rails, ready detector | schematic with wire loads |
-| fs_softstart | reference filter emptied while disabled, VIN ramp compensation, VOUT discharge while disabled | schematic with wire loads |
+| fs_softstart | reference filter emptied while disabled, VIN ramp compensation, VOUT discharge while disabled, minimum load | schematic with wire loads |
 | fs_ota | five-transistor OTA, copy device, gate pull-up while disabled | drawn, extracted |
 | fs_trte | copy mirror, window comparators, MN, gate pull-up and pull-down, VIN edge boost, holds | drawn, extracted |
 | fs_comp | Miller Cc with rppd Rz, Cff_g, Cff_t | drawn, extracted |
-| fs_pass | 3 mm PMOS pass device | schematic with wire loads |
+| fs_pass | 3 mm PMOS pass device and its sense finger | schematic with wire loads |
+| fs_limit | sense drain servo, 20 uA threshold, gate pull-up of gain 22 | schematic |
 | fs_divider | six rhigh units | schematic with wire loads |
 | fs_cout | 101 pF of cap_cmim | schematic with wire loads |
 
@@ -67,8 +70,20 @@ The reference enters the OTA through fs_softstart, whose filter is held empty wh
 regulator is disabled. VOUT then approaches 1.2 V from below at start-up with a time
 constant of about 8 us, long enough that a VIN ramp of 100 us does not leave the loop in
 dropout after the soft start. While VIN rises, a small capacitor from vin, mirrored out of
-the filter and capped at 10 nA, lowers the target by the input offset that the OTA needs
+the filter and capped at 20 nA, lowers the target by the input offset that the OTA needs
 to move the pass gate with VIN.
+
+The current limit senses the pass current with one whole 15 um finger of the pass array
+(1:200), whose drain fs_limit holds at VOUT with a matched cascode. The sensed current,
+mirrored 5:1 down, meets a 20 uA threshold made of short pbias mirrors, and the excess is
+mirrored about 22 times onto the pass gate, up to about 100 uA. In a short the OTA's tail
+and the window's low side pull the gate down with 24 uA, so the limit settles at
+1000 (20 uA + 24 uA / 22), about 21 mA. When the servo cannot hold the sense drain at VOUT
+(in a short) the finger reads low, so the limit errs high.
+
+With no load beyond the divider the loop has no phase margin, so a 200 kOhm rhigh resistor
+in fs_softstart keeps about 6 uA on the pass device at all times. It is the largest part of
+the ground current.
 
 The benches are plain ngspice decks in `benches/`, and `measure/` computes recovery,
 excursion, dropout, loop margins and the static figures from the raw files that the decks
