@@ -19,6 +19,8 @@ Features
 - TRTE window at 0.5 and 1.5 times the balanced copy current, off at every static load
 - VIN edge boost, which moves the pass gate with VIN during fast line steps
 - Reference soft start, so VOUT approaches 1.2 V from below
+- Output current limit near 21 mA, held into a short of 0.1 Ohm
+- Stable with no load, through a 200 kOhm minimum load inside the macro
 - Enable pin referred to VIN, every internal node held at a rail while disabled
 - sg13_hv MOS, rhigh, rppd and cap_cmim only, every device with a gate swing to VIN at its
   rated length
@@ -247,6 +249,12 @@ Typical performance curves
 
    Start-up after en rises, tt. The image names the run that made it.
 
+.. figure:: figures/limit_tt.png
+   :width: 80%
+
+   Output current and VOUT against load resistance, tt, VIN 1.6, 1.8 and 3.3 V, with
+   10 uA of further load. The image names the run that made it.
+
 .. figure:: figures/noise_tt.png
    :width: 80%
 
@@ -338,6 +346,24 @@ threshold back and forth, the low side toggles, and VOUT ripples by about 45 mV 
 throughout (under 0.02 uA). The start-up rows hold the time to the band and the peak, not
 this ripple. (Read from ``signoff sim signoff/funnel_sink.toml static --corner tt --at
 vdd=1.8 --at iload=1m`` with the gate, vref_soft, vfb and the window's nodes saved.)
+
+Current limit
+-------------
+
+One whole 15 um finger of the pass array (1:200) shares the pass device's gate and source.
+fs_limit holds its drain at VOUT with a servo and a matched cascode, so that the finger
+sees the same VSD as the array. The sensed current is mirrored 5:1 down onto a threshold
+of 20 uA made of pbias units, and the excess above it is mirrored about 22 times onto the
+pass gate through a ceiling of about 100 uA. Out of limit every node of fs_limit sits at a
+rail and the pull-up is off.
+
+In limit the pull-up must overcome whatever pulls the gate down. In a short the OTA's tail
+and the window's low side give 24 uA, so the limit settles near 200 x 5 x (20 uA + 24 uA /
+22) = 21 mA. VOUT holds its level up to about 20 mA, steps down by some 60 mV as the
+limit takes over and then falls with the load resistance while the current rises slowly
+to 22 mA (curve above). When the servo cannot hold the sense drain at VOUT, as in a short,
+the finger reads low, so the limit errs high. On removal of a short VOUT overshoots and
+recovers through the loop, without a new soft start.
 
 Known limitations
 -----------------

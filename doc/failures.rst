@@ -510,4 +510,8 @@ of their own, and the fs_ota and fs_trte nodes carry more wiring, so either may 
 the disabled state out of reach of Newton iteration. Another draw of 16 seeds at the same
 condition (``--seed 2``) converges at every seed.
 
-The cause is not found yet, and the static rows are not met on this revision until it is.
+With the minimum load at 200 kOhm the same 48 runs at ss_cold and VIN 3.3 V converge at
+every seed, seed 5 included (``signoff sim signoff/funnel_sink.toml static --corner ss_cold
+--at vdd=3.3 -j 2``). The resistor gives vout a path to vss while disabled, which may be
+what Newton iteration was missing, but we have not shown that, so the cause is still open
+and a later netlist change can bring the failure back.

@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.limit import limit_ma  # noqa: E402
 from measure.line import line_figures  # noqa: E402
 from measure.loop import margins, phase_degrees, read_loop_gain  # noqa: E402
 from measure.rawfile import MeasureError, Raw  # noqa: E402
@@ -23,6 +24,8 @@ LINE = 1.0
 STEP_WINDOW_US = (125, 180)
 LINE_WINDOW_US = (95, 190)
 STARTUP_WINDOW_US = (0, 80)
+REMAINING_LOAD = 10e-6  # A, Irest of benches/limit.sp
+LIMIT_SWEEP = "res-sweep"
 
 
 class PlotError(Exception):
@@ -325,6 +328,37 @@ def plot_noise(arguments):
     report(figures)
 
 
+def plot_limit(arguments):
+    """Output current and VOUT against load resistance, one curve for each run folder."""
+    fig, (top, bottom) = figure(2)
+    figures = {}
+    for index, folder in enumerate(arguments.raw):
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise PlotError(f"{folder}: no such folder (it should hold limit.raw)")
+        raw = open_raw(folder / "limit.raw", LIMIT_SWEEP)
+        resistance = raw.vector(LIMIT_SWEEP)
+        vout, load = raw.vector("v(vout)"), raw.vector("i(vload)")
+        if np.any(np.diff(resistance) >= 0):
+            raise PlotError(f"{raw.path}: the load resistance must fall along the sweep")
+        limit = limit_ma(load, vout)
+        output = (load + REMAINING_LOAD) * 1e3
+        name = condition(folder)
+        figures[f"{case_of(folder)}.limit_ma"] = limit
+        top.plot(resistance, output, linewidth=LINE, color=f"C{index}", label=f"{name}: limit {limit:.1f} mA")
+        bottom.plot(resistance, vout, linewidth=LINE, color=f"C{index}")
+        bottom.axhline(0.9 * vout[0], color=f"C{index}", linewidth=0.5, linestyle="--")
+    label(top, "output current (mA)")
+    label(bottom, "VOUT (V)")
+    bottom.set_xlabel("load resistance (Ohm)", fontsize=8)
+    bottom.invert_xaxis()
+    top.legend(fontsize=7, loc="lower right")
+    top.set_title("Current limit: output current and VOUT against load resistance, 10 uA remaining\n"
+                  "limit read where VOUT has fallen 10%", fontsize=8)
+    save(fig, arguments.png, arguments.run, arguments.view, [case_of(folder) for folder in arguments.raw])
+    report(figures)
+
+
 def model_waveform(path):
     try:
         data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
@@ -380,6 +414,7 @@ CURVES = {
     "loop": (plot_loop, "loop gain and phase, from run folders with loop_v.raw and loop_i.raw"),
     "startup": (plot_startup, "start-up from enable, from static.raw"),
     "noise": (plot_noise, "output noise density, from noise.raw"),
+    "limit": (plot_limit, "output current against load resistance, from run folders with limit.raw"),
     "model": (plot_model, "model against transistors, from a model bench run folder"),
 }
 
@@ -389,8 +424,8 @@ def parser():
     subcommands = commands.add_subparsers(dest="curve", required=True)
     for name, (run, help_text) in CURVES.items():
         command = subcommands.add_parser(name, help=help_text)
-        what = {"loop": "run folders", "model": "run folder"}.get(name, "raw file")
-        command.add_argument("raw", nargs="+" if name == "loop" else 1, help=what)
+        what = {"loop": "run folders", "limit": "run folders", "model": "run folder"}.get(name, "raw file")
+        command.add_argument("raw", nargs="+" if name in ("loop", "limit") else 1, help=what)
         command.add_argument("--png", required=True, help="PNG to write")
         command.add_argument("--run", required=True, help="the signoff sim command that made the raw files")
         command.add_argument("--view", default=VIEW, help=f"which views were simulated (default: {VIEW})")
