@@ -359,9 +359,10 @@ rail and the pull-up is off.
 
 In limit the pull-up must overcome whatever pulls the gate down. In a short the OTA's tail
 and the window's low side give 24 uA, so the limit settles near 200 x 5 x (20 uA + 24 uA /
-22) = 21 mA. VOUT holds its level up to about 20 mA, steps down by some 60 mV as the
-limit takes over and then falls with the load resistance while the current rises slowly
-to 22 mA (curve above). When the servo cannot hold the sense drain at VOUT, as in a short,
+22) = 21 mA. Before VOUT has fallen far enough to start the low side, only the OTA's tail
+pulls the gate down, and the limit is near 20.2 mA. VOUT therefore steps down by some
+60 mV at about 20 mA, where the low side switches in, and then falls with the load
+resistance while the current rises slowly to 22 mA (curve above). When the servo cannot hold the sense drain at VOUT, as in a short,
 the finger reads low, so the limit errs high. On removal of a short VOUT overshoots and
 recovers through the loop, without a new soft start.
 
