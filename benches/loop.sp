@@ -25,6 +25,13 @@ Xdiv x vfb 0 fs_divider
 Xcout vout 0 fs_cout
 Iload vout 0 {iload}
 
+* CONVERGENCE
+* At ss_cold, VIN 1.6 V and 10 mA the operating point failed (gmin and source stepping) with
+* fs_limit's pull-up in place, although a DC sweep of the load reaches the same point. A
+* 1 TOhm shunt on every node lets Newton iteration converge and is far above any node's
+* impedance in the band of the loop.
+.options rshunt=1e12
+
 * PROBE
 vprobe x vout dc 0 ac 1
 iprobe 0 x dc 0 ac 0

@@ -515,3 +515,21 @@ every seed, seed 5 included (``signoff sim signoff/funnel_sink.toml static --cor
 --at vdd=3.3 -j 2``). The resistor gives vout a path to vss while disabled, which may be
 what Newton iteration was missing, but we have not shown that, so the cause is still open
 and a later netlist change can bring the failure back.
+
+Loop operating point lost with the limit's pull-up
+--------------------------------------------------
+
+With fs_limit in the loop bench, the operating point at ss_cold, VIN 1.6 V and 10 mA
+failed: dynamic and true gmin stepping and source stepping all failed, and the fallback
+left VOUT at -1.38 V, so the loop rows had no value there (``signoff sim
+signoff/funnel_sink.toml loop --corner ss_cold --at vdd=1.6 --at iload=10m``). The same run
+before fs_limit converged. A DC sweep of the load from zero in the same deck reaches the
+regulated point (VOUT 1.198 V, gate 0.554 V, the sense drain 17 mV above VOUT), so the
+point exists and Newton iteration does not find it from its start. Taking out the pull-up
+XMPU, or the servo device XMC, made it converge. Nodesets on VOUT, the gate and the limit's
+nodes, more gmin and source steps, a larger gmin and looser tolerances did not.
+
+Fix: the loop deck sets a shunt of 1 TOhm on every node (rshunt), with which the run
+converges. Over the 32 loop runs at the four corners the phase margins moved by under
+0.01 deg against the runs that converged without it (``signoff sim
+signoff/funnel_sink.toml loop --corner tt,ss_cold,ss_hot,ff_hot -j 4``).
