@@ -28,6 +28,6 @@ XCG12 gate vout cap_cmim w=30u l=30u
 XCG13 gate vout cap_cmim w=30u l=30u
 
 * FEEDFORWARD TO THE TRTE INPUT
-XCT trte_in vout cap_cmim w=25.5u l=25.5u    ; 1 pF, a 1 V/us edge adds one balanced copy
+XCT trte_in vout cap_cmim w=18u l=18u    ; 0.5 pF, a 1 V/us edge adds half a balanced copy
 
 .ends fs_comp

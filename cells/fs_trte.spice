@@ -3,7 +3,7 @@
 * INPUT MIRROR
 XMI0 trte_in trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; long, strong inversion at 1 uA against DIBL
 XMI1 hi trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; 1:1 to the pull-up comparator
-XMI2 lo trte_in vss vss sg13_hv_nmos w=2.8u l=6u ng=2 as=0.952p ad=0.952p ps=6.96u pd=6.96u    ; 14:15 to the low comparator, which lets go at 0.54x with the gate nearer its heavy-load level
+XMI2 lo trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; 1:1 to the low comparator
 XMI3 hs trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; 1:1 to the sink comparator
 
 * THRESHOLD SOURCES

@@ -37,7 +37,7 @@ OTA = {
 TRTE = {
     "XMI0": ("n", "trte_in", "trte_in", "vss", 3, 6, 2),
     "XMI1": ("n", "hi", "trte_in", "vss", 3, 6, 2),
-    "XMI2": ("n", "lo", "trte_in", "vss", 2.8, 6, 2),
+    "XMI2": ("n", "lo", "trte_in", "vss", 3, 6, 2),
     "XMI3": ("n", "hs", "trte_in", "vss", 3, 6, 2),
     "XMT1": ("p", "hi", "pbias", "vin", 12, 4, 3),
     "XMT2": ("p", "lo", "pbias", "vin", 4, 4, 1),
@@ -80,7 +80,7 @@ TRTE = {
 TRTE_MIMS = [("pbias", "vin", 36, 36), ("edge", "vss", 36, 36)]  # XCP, XCE
 COMP_CC = ("cz", "vout", 30, 30)  # 9 units
 COMP_CFF_G = ("gate", "vout", 30, 30)  # 13 units
-COMP_CFF_T = ("trte_in", "vout", 25.5, 25.5)
+COMP_CFF_T = ("trte_in", "vout", 18, 18)
 COMP_RZ = ("gate", "cz", 1, 77)
 
 # PLACEMENT
