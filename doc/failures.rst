@@ -511,3 +511,129 @@ the disabled state out of reach of Newton iteration. Another draw of 16 seeds at
 condition (``--seed 2``) converges at every seed.
 
 The cause is not found yet, and the static rows are not met on this revision until it is.
+
+Rise recovery held by the loop's bandwidth
+------------------------------------------
+
+The mean of rise and release recovery misses its 2 us stretch row at three corners, and the
+rise is the larger half at every corner. The table gives the step at VIN 1.8 V for the
+design and for the two attempts that came closest (``signoff sim signoff/funnel_sink.toml
+step --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.8 --samples 0``), as undershoot in mV,
+then rise, release and their mean in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - as drawn
+     - 261.6, 2.68, 1.64, 2.16
+     - 228.3, 2.76, 1.99, 2.38
+     - 312.0, 2.56, 2.44, 2.50
+     - 288.7, 2.56, 1.19, 1.88
+   * - XMI2 at 14:15 (attempt 7)
+     - 258.8, 2.56, 1.63, 2.09
+     - 225.6, 2.68, 1.99, 2.33
+     - 309.1, 2.23, 2.44, 2.33
+     - 285.6, 2.41, 1.19, 1.80
+   * - with Cff_t at 1 pF (attempt 8)
+     - 250.9, 2.79, 1.33, 2.06
+     - 218.3, 2.79, 1.75, 2.27
+     - 301.0, 2.67, 2.09, 2.38
+     - 276.9, 2.70, 1.04, 1.87
+
+The ss_hot waveform shows where the time goes. VOUT falls to 0.893 V 0.2 us into the
+up-ramp, and the low side brings it back to 1.2 V as the ramp ends. The low side then lets
+go with the gate at 0.8295 V, 0.4 mV above its settled level at 10 mA (0.8291 V). That
+leaves the pass device about 20 uA short, and VOUT falls again to 1.174 V, 22 mV under its
+final 1.196 V and outside the 1% band. From there the OTA moves VOUT against the 30 pF of
+Cc and Cff_g between gate and vout, which takes 1.3 us. The figure behaves like a cliff. A gate
+that stops a few tenths of a millivolt lower leaves VOUT inside the band, and the rise then
+ends with the ramp.
+
+Attempts, each at ss_hot with ``--samples 0`` unless stated:
+
+1. XMT2 from 0.5 to 0.75 uA (threshold at 0.75 times the balanced copy). Undershoot
+   285.3 mV, rise 1.22 us, mean 1.83 us. But the low branch carries its threshold current
+   at rest, and the ground current at tt rose to 16.107 uA against 16 uA (``signoff sim
+   signoff/funnel_sink.toml static --corner tt --at vdd=3.0 --at iload=10u --samples 0``).
+   Rejected.
+2. The OTA's input pair from W/L 10 to 40 (40 um in 8 fingers), for about a quarter more
+   gm at the same 4 uA. Rise 1.68 us, release 2.22 us, mean 1.95 us, undershoot 314.1 mV.
+   The no-load phase margin at ss_cold and VIN 3.3 V fell from 49.5 to 39.6 deg (``signoff
+   sim signoff/funnel_sink.toml loop --corner ss_cold --at vdd=3.3 --at iload=0
+   --samples 0``). Rejected.
+3. The same 0.75 threshold without the current, with XMI2 at 2:3 of the diode. Undershoot
+   295.3 mV, rise 1.57 us, mean 2.00 us. Together with the lower high thresholds of the
+   next section (attempt 2 there) the mean was 1.16, 1.84, 1.94 and 0.68 us at tt,
+   ss_cold, ss_hot and ff_hot. XMI2 at 4:5 (threshold 0.625) gave a rise of 1.15 us at
+   ss_hot but 2.40 us at ss_cold. Rejected, because the low threshold must stay within 20%
+   of 0.5 times the balanced copy (the trte_threshold_low rows).
+4. Cff_g from 13 to 11 units. Rise 3.05 us, undershoot 314.1 mV. Rejected.
+5. Cff_t from 0.5 to 0.25 pF. Rise 2.28 us, but undershoot 324.4 mV, 12 mV of margin lost.
+   Rejected.
+6. XMLWB from 4 to 2 um, for less capacitance on the low comparator node. Undershoot
+   309.7 mV, rise 2.61 us, mean 2.52 us. Rz from 20 to 30 kOhm gave a rise of 3.62 us and
+   a release of 3.08 us. Both rejected.
+7. XMI2 at 14:15 (threshold about 0.54), the most that seemed to fit the row. The mean fell
+   by 0.05 to 0.17 us at every corner (table above), and the extracted fs_trte alone
+   read a low threshold of 0.534 to 0.553 over the corners (``signoff run
+   signoff/core.toml``). Over 16 seeds, however, it reached 0.6025 at ff_hot and VIN 3.3 V
+   against 0.6 (``signoff sim signoff/funnel_sink.toml trte_block --corner ff_hot,ss_hot
+   --at vdd=3.3``). Rejected. Scaled back to 1:1 the same seed would read about 0.562, so
+   the row leaves XMI2 no useful room.
+8. Cff_t from 0.5 to 1 pF with attempt 7. Undershoot 10 to 12 mV lower at every corner and
+   release 0.15 to 0.35 us shorter, but the rise 0.1 to 0.2 us longer. The copy rises
+   sooner as VOUT recovers, so the low side lets go earlier (gate at 0.8297 V) and the dip
+   is deeper. The loop kept 49.4 deg at no load (ss_cold, VIN 3.3 V), the TRTE loop
+   75.4 deg and 12.3 dB at worst, and core.toml passed. The model's release at tt was
+   1.64 us against the transistors' 1.33 us, an error of 23.1% against the 15% row
+   (``signoff sim signoff/funnel_sink.toml model --corner tt``). Rejected.
+
+Nothing is kept. The rest of the rise is the OTA's time through 30 pF, and more gm or less
+capacitance costs either ground current or the no-load phase margin. A tail current that
+grows with the load would speed the loop at 10 mA alone, but the copy is a quarter of the
+tail, so the window would have to be scaled with it.
+
+While checking attempt 8 we ran the feedforward_cap fault (Cff_g units 10 um wide) at
+ss_hot on the unchanged design. Its undershoot is 337.4 mV, under the 350 mV row, so that
+corner no longer catches it (``signoff sim signoff/funnel_sink.toml step --corner ss_hot
+--at vdd=1.8 --samples 0`` on a copy with the fault's patch). The other corners were not
+run.
+
+Release over mismatch at ss_hot
+-------------------------------
+
+Over 16 seeds at ss_hot and VIN 1.8 V the release recovers in 1.68 to 3.08 us, with
+undershoot from 305.7 to 318.3 mV (``signoff sim signoff/funnel_sink.toml step --corner
+ss_hot --at vdd=1.8``). In the slow seeds MN lets go 5 to 6% above the target, and the pass
+device, whose gate Cff_g holds at 0.8 of VOUT's fall, still sources about the light load.
+VOUT then stands still until the OTA has raised the gate by some 20 mV, which takes about
+1 us.
+
+Attempts, at ss_hot with ``--samples 0`` unless stated:
+
+1. XMT3 alone from 1.5 to 1.25 times the balanced copy. Release 4.71 us. MN now fires below
+   the pull-up's threshold. Once the pull-up lets go, MN sinks the 30 uA that the pass device
+   still sources, and VOUT stands at 1.25 V for 3 us. Rejected, and XMT3 must never be set
+   below XMT1.
+2. XMT1 and XMT3 both at 1.25 times. Release 2.29 us, overshoot 145 mV instead of 189 mV.
+   At 1.275 times (10.2 um in 3.4 um fingers, on the layout grid) with XMI2 at 2:3 the
+   release was 2.31 us. Rejected, because the high threshold of 1.5 times is part of the
+   specification and its rows allow 1.2 to 1.8 times, while its spread over 16 seeds is
+   about 0.25 times the balanced copy.
+3. Cff_g from 13 to 11 units. Release 2.33 us, but rise 3.05 us. With attempt 2 the release
+   was 2.30 us against 2.27 us without, so the gain is noise. Rejected.
+4. The OTA's input pair at W/L 40 (attempt 2 of the section above). Release 2.22 us, and
+   39.6 deg of no-load phase margin. Rejected.
+5. Cff_t at 1 pF with XMI2 at 14:15 (attempt 8 of the section above). The nominal release
+   at ss_hot is 2.09 us, and over the 16 seeds 1.46 to 3.02 us, with undershoot from 295.0
+   to 307.2 mV (the same command). The worst seed barely moves. In it (sample 13) MN lets go
+   at VOUT 1.276 V, and VOUT stays there for 0.8 us while the pass device sources the light
+   load, which Cff_t cannot reach. Rejected for the model's error and XMI2's threshold.
+
+Nothing is kept. The 16 seeds already recover within 3.5 us, and the slowest part of the
+worst seed is the OTA raising the gate between the window's high threshold and balance.
