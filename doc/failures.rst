@@ -598,11 +598,11 @@ capacitance costs either ground current or the no-load phase margin. A tail curr
 grows with the load would speed the loop at 10 mA alone, but the copy is a quarter of the
 tail, so the window would have to be scaled with it.
 
-While checking attempt 8 we ran the feedforward_cap fault (Cff_g units 10 um wide) at
-ss_hot on the unchanged design. Its undershoot is 337.4 mV, under the 350 mV row, so that
-corner no longer catches it (``signoff sim signoff/funnel_sink.toml step --corner ss_hot
---at vdd=1.8 --samples 0`` on a copy with the fault's patch). The other corners were not
-run.
+While checking attempt 8 we ran the feedforward_cap fault (Cff_g units 10 um wide) on the
+unchanged design. Its undershoot is 279.4, 239.7, 337.4 and 312.2 mV at tt, ss_cold,
+ss_hot and ff_hot, all under the 350 mV row, so the undershoot row no longer catches it
+(``signoff sim signoff/funnel_sink.toml step --corner tt,ss_cold,ss_hot,ff_hot --at
+vdd=1.8 --samples 0`` on a copy with the fault's patch). The fault is left as it is.
 
 Release over mismatch at ss_hot
 -------------------------------
