@@ -481,9 +481,76 @@ Attempts, each an ideal source in a copy of the static bench, at tt with ``--sam
    low side lets go) and 83 mV at 10 uA (the release dip).
 3. The filter held at 0.6 V. Falls of 41 to 93 mV, VOUT at 1.164 V 40 us after en.
 
-Not mended yet. A start-up without a fall needs both the edge node released at its rest
-level and the low side held off until VOUT has come within the OTA's control, and both
-are in fs_trte.
+Attempts in the circuit. Unless named otherwise the figures are from ``signoff sim
+signoff/funnel_sink.toml static --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.6,3.3 --at
+iload=10u,1m,10m --samples 0 --schematic -j 3``:
+
+4. A latch in fs_trte (wait) holds lo and fall at vss from release, and a third of an
+   input mirror unit on trte_in clears it. While fall is held, XMF takes the edge node
+   down to its rest level into the hold, so the release dip is gone. The latch cleared too
+   early, though. While VOUT rose, XCT of fs_comp put about 60 nA into trte_in, which
+   cleared wait with VOUT at 0.65 V. The low side then fired, VOUT ran to 1.19 V and fell
+   back by 65 mV (the static deck run by hand at tt, VIN 3.3 V and 10 uA, with the fs_trte
+   nodes saved).
+5. The clear compared with a threshold. XMWT (one pbias unit) feeds wait against XMWC (two
+   thirds of an input unit), so wait falls at 0.75 of the balanced copy, and XMWG then cuts
+   XMWT, so the latch draws no current at rest. The falls at 1 and 10 mA were 0.3 to 3.4 mV,
+   but at 10 uA they were still 34 to 92 mV. VOUT now went below vss. Until the gate has
+   fallen from vin to the pass device's threshold no current flows, and through the 30 pF of
+   fs_comp that fall pulled the free output 65 mV below vss at tt, VIN 3.3 V.
+6. VOUT held at vss in fs_limit (XMVH) until a replica of the pass device at the gate's VSG
+   (XMGR) outruns half an nbias unit, which is about 75 uA in the pass device. Falls of 0.3
+   to 1.6 mV at every corner, VIN and load, and start-up in 71 to 74 us at ss_cold, because
+   vref_soft still spent about a time constant below the OTA's input range. The hold was a
+   latch, though, and at an operating point with the pass device held off the held state is
+   a solution too. Six of the eight trte_loop runs came up with VOUT at vss (``signoff sim
+   signoff/funnel_sink.toml trte_loop loop --corner tt,ss_cold,ss_hot,ff_hot --samples 0``).
+   The hold is now a timer. XMGT (50 nA from pbias) charges gatelow on 1.9 pF in 30 us or
+   more, and XMGR charges it at once when the pass device conducts. With 12.5 nA on 0.5 pF
+   the operating point of trte_loop at ss_cold and VIN 1.6 V did not converge (gmin and
+   source stepping failed, and the fallback transient left VOUT at vss).
+7. A start boost: 0.7 of the filter capacitor switched from vss to vref on release, so
+   vref_soft steps to 0.7 V. Start-up at ss_cold took 52 to 55 us, but the 100 us VIN ramp
+   at ff_hot peaked at 1.239 V (1.217 V before, ``signoff sim signoff/funnel_sink.toml
+   vin_ramp --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic``). At ff_hot the
+   release comes at VIN 0.75 V, and the step put the loop in dropout until VIN reached about
+   1.3 V. With 0.6 of the capacitor the ramp peaked at 1.220 V. The switch was not sound,
+   however. A PMOS with its well at vref stopped the tied_enable run at ss_cold ('timestep
+   too small' at vref while vref is still 0 V), with its well at vin it stayed off at VIN
+   3.3 V, and a transmission gate lost part of the step to the filter's discharge device
+   while disable fell.
+8. The filter held at 0.7 of vref while disabled, by XRD (4.7 MOhm rhigh) against XR, in
+   place of the discharge to vss. Opening one switch on release has no race, and the ratio
+   of two rhigh resistors holds over the corners. On the extracted core the 100 us ramp at
+   ff_hot peaks at 1.226 V (``signoff sim signoff/funnel_sink.toml vin_ramp no_load
+   tied_enable disabled --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 3``). The ramp
+   rates at ff_hot got worse, 1.241 V at 40 us and 1.264 V at 160 us against 1.236 V and
+   1.250 V before on the schematic, so ``vin_ramp_rates`` stays missed.
+
+Attempts 5, 6 and 8 together mended the row on the extracted core. The largest fall was
+0.25 to 1.33 mV at the four corners, both VIN and the three loads (``signoff sim
+signoff/funnel_sink.toml static --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.6,3.3 --at
+iload=10u,1m,10m --samples 0 -j 3``), and 0.25 to 0.79 mV over 16 seeds at ss_cold. Start-up
+took 28.0 to 59.6 us without mismatch and up to 64.2 us over the seeds at ss_cold, where the
+filter's time constant is about 16 us. Ground current stayed at 15.87 uA, because every new
+hold draws no current at rest. The hold in fs_trte is a latch, and the fs_trte block bench,
+whose threshold ramp starts from an operating point at 0.2 uA of copy, found it set and read a
+low threshold of 0.21, so that ramp had to begin at the balanced copy.
+
+The candidate is not kept, for three findings:
+
+- The line fall at ss_cold rose from 287.9 to 361.0 mV against 350 mV (``signoff sim
+  signoff/funnel_sink.toml line --corner ss_cold`` on both revisions). Its cause was not
+  found.
+- Over 16 seeds at ss_cold, seed 6 at VIN 3.3 V lost its disabled operating point at every
+  load ('timestep too small' in the transient operating point), the symptom of the section on
+  the split mirrors below. Without the candidate the same seeds converge.
+- The VIN ramps at ff_hot peaked higher, 1.241 V at 40 us and 1.264 V at 160 us.
+
+The row stays open. A start-up without a fall needs the low side and the fall path held
+until the OTA has control, and VOUT held at vss until the pass device conducts, as in the
+candidate, with a hold that neither loads the fall path on a VIN step nor adds a state that
+Newton iteration can find while disabled.
 
 Model error with the minimum load in Rdiv
 -----------------------------------------
