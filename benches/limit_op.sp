@@ -12,6 +12,12 @@ Ren vin en 1k
 * REGULATOR
 Xdut vin 0 vout vref ibias en funnel_sink
 
+* CONVERGENCE
+* At VIN 3.3 V, tt and ss_cold, a tenth of the mismatch seeds lost the operating point
+* into 1 Ohm (transient fallback, 'timestep too small'). A 1 TOhm shunt on every node
+* lets Newton iteration converge and moves the current by under 0.01 mA.
+.options rshunt=1e12
+
 * LOAD
 Vload vout load 0
 Rload load 0 1

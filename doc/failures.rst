@@ -726,3 +726,16 @@ Attempts, at ss_hot with ``--samples 0`` unless stated:
 
 Nothing is kept. The 16 seeds already recover within 3.5 us, and the slowest part of the
 worst seed is the OTA raising the gate between the window's high threshold and balance.
+
+Operating points into 1 Ohm lost over mismatch
+----------------------------------------------
+
+In the CI run after the minimum load and the split mirrors went in, 11 of the 128
+operating points into 1 Ohm gave no value, all at VIN 3.3 V (seven seeds at tt, four at
+ss_cold, and ss_cold without mismatch): gmin and source stepping failed, and the transient
+fallback stopped with 'timestep too small'. The same deck converged at every corner and
+seed when fs_limit was new. With the shunt of the loop deck above (1 TOhm on every node) the
+failing runs converge in about 2 s each, and a run that converged without it moved by
+0.005 mA (ff_hot, VIN 3.3 V, seed 5, ngspice run by hand on the deck that signoff wrote).
+The 128 runs then read 19.2 to 26.5 mA (``signoff sim signoff/funnel_sink.toml limit_op
+--corner tt,ss_cold,ss_hot,ff_hot -j 8``).
