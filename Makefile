@@ -97,7 +97,10 @@ LOOP_RUNS := $(foreach case,iload_10u_vdd_1.8 iload_10m_vdd_1.8 iload_10u_vdd_3.
 .PHONY: figures datasheet model-grid model-points
 
 # One curve: the run, then its plot. Arguments: curve, run, raw files, PNG.
-figure = $(FIGURE_SIM) $(2) && $(PLOT_CURVES) $(1) $(3) --png doc/figures/$(4) --run "$(FIGURE_SIM) $(2)"
+# signoff sim exits non-zero when a row misses at the figure's conditions (the ground
+# current row at 1 mA, say), so its status is not used. signoff empties the run folder
+# first, so a failed run leaves no raw file and the plot stops on that.
+figure = $(FIGURE_SIM) $(2); $(PLOT_CURVES) $(1) $(3) --png doc/figures/$(4) --run "$(FIGURE_SIM) $(2)"
 
 figures: venv layout
 	$(call figure,step,$(FIG_STEP),$(FIGURE_RUNS).step/spec/step/tt_vdd_1.8/step.raw,step_tt.png)

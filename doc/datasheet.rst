@@ -362,28 +362,42 @@ and the window's low side give 24 uA, so the limit settles near 200 x 5 x (20 uA
 22) = 21 mA. Before VOUT has fallen far enough to start the low side, only the OTA's tail
 pulls the gate down, and the limit is near 20.2 mA. VOUT therefore steps down by some
 60 mV at about 20 mA, where the low side switches in, and then falls with the load
-resistance while the current rises slowly to 22 mA (curve above). When the servo cannot hold the sense drain at VOUT, as in a short,
-the finger reads low, so the limit errs high. On removal of a short VOUT overshoots and
+resistance while the current rises slowly to 22 mA (curve above). When the servo cannot
+hold the sense drain at VOUT, as in a short, the finger reads low, so the limit errs high. On removal of a short VOUT overshoots and
 recovers through the loop, without a new soft start.
 
 Known limitations
 -----------------
 
-The figures below are from the signoff run signoff/funnel_sink.toml of commit c826949.
-Every open row stands in signoff's pending list of the project.
+The figures below are from the signoff run signoff/funnel_sink.toml in the CI run of
+revision ff12a57. Every open row stands in signoff's pending list of the project.
 
 - With en tied to vin and VIN ramped from 0 V, VOUT rises before the bias arrives. It
-  reached 163.5 to 234.6 mV over the corners against the 100 mV row. The pass device
+  reached 166.5 to 234.3 mV over the corners against the 100 mV row. The pass device
   conducts near VIN 0.65 V, before the enable logic has the supply to hold its gate. A
   stronger gate pull-up, a capacitor from vin to disable and larger discharge switches
   were tried and recorded without success. Only the case with en tied to vin was run.
-- The model's release recovery is within 13.9% of the transistors at tt, but 17 to 37%
-  slow at ss_hot and ff_hot and up to 24% slow on other load steps at tt
-  (see the model notes).
-- The mean of rise and release recovery reached 2.60 us at ss_hot against the 2 us
+- Between en and VOUT first reaching 1.164 V, VOUT falls back by 95.9 to 317.9 mV over the
+  static conditions (row of 10 mV). The release of the VIN edge boost and the window's low
+  side, which fires while the soft start is below the OTA's input range, cause it (see
+  Enable and start-up).
+- With en tied to vin, VOUT peaks at up to 1.2504 V on VIN ramps of 160 us at ff_hot,
+  against 1.236 V. On ramps of 160 and 320 us the soft start ends while VIN still holds the
+  loop in dropout. Ramps of 100 us peak at 1.2171 V at worst.
+- Start-up from en takes up to 82.1 us (ss_cold, VIN 3.3 V, 10 mA).
+- The model's release recovery is within 4.4% of the transistors at tt in the same run.
+  The model leaves out the 6 uA of minimum load, and the model grid in the model notes,
+  from an earlier revision, found it 17 to 37% slow at ss_hot and ff_hot.
+- The mean of rise and release recovery reached 2.50 us at ss_hot against the 2 us
   stretch row.
-- fs_bias, fs_softstart, fs_pass, fs_divider and fs_cout have no layout. Their wiring is
-  an estimate, which matters most for the pass device and the output capacitor.
+- The ground current meets its 16 uA row by 0.13 uA, because 6 uA of it flows in the
+  minimum load. At 10 mA the sensed current (50 uA) and its two copies in fs_limit add
+  about 70 uA, and the ground current is 79 to 85 uA at ss_cold and VIN 3.3 V over 16 seeds
+  (``signoff sim signoff/funnel_sink.toml static --corner ss_cold --at vdd=3.3``).
+- On removal of a short VOUT recovers through the loop rather than through a new soft
+  start, with up to 136.7 mV of overshoot.
+- fs_bias, fs_softstart, fs_pass, fs_limit, fs_divider and fs_cout have no layout. Their
+  wiring is an estimate, which matters most for the pass device and the output capacitor.
 - Small-signal supply rejection falls to close to 0 dB above the loop's crossover. The
   psrr bench of the same run printed 0.27 dB at 1 MHz at tt. Large VIN steps are caught by
   the VIN edge boost, which does not act on small ripple.

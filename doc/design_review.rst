@@ -198,11 +198,11 @@ benches of the reviewer's own at the four corners (cases D1 to D7).
      - Release recovery at ss_hot over mismatch: 2 of 16 seeds recovered in just over 5 us
        (5.07 us worst) in the circuit of A1.
      - minor
-     - None beyond A1. With the final circuit on the extracted core the 16 seeds at ss_hot and
-       VIN 1.8 V recover in 1.93 to 4.43 us, with undershoot up to 330.5 mV (``signoff sim
-       signoff/funnel_sink.toml step --corner ss_hot --at vdd=1.8 --samples 16``, run once
-       outside CI).
-     - ``release_recovery`` at ss_hot, ``release_recovery_mismatch`` at tt
+     - None beyond A1. With the 200 kOhm minimum load of D6 the 16 seeds at ss_hot and VIN
+       1.8 V recover in 1.68 to 3.08 us (CI run of revision ff12a57), against 1.93 to 4.43 us
+       before it.
+     - ``release_recovery`` at ss_hot, ``release_recovery_mismatch`` at tt,
+       ``release_recovery_mismatch_hot``
    * - C3
      - In a short the OTA's tail (4 uA) and the window's low side (20 uA) pull the gate down, so a
        pull-up of unity gain would settle at 39 to 54 mA, and the removal starts from a
@@ -267,7 +267,9 @@ benches of the reviewer's own at the four corners (cases D1 to D7).
    * - D4
      - Release recovery over 16 seeds at ss_hot reached 4.43 us against 5 us, shown by no row.
      - minor
-     - A row holds it. The aim of 3.5 us is not reached.
+     - A row holds it. The minimum load of D6 took the worst seed to 3.08 us, inside the aim
+       of 3.5 us. Lower high thresholds and more feedforward were tried as well and are
+       recorded in the design failures.
      - ``release_recovery_mismatch_hot``
    * - D5
      - The mean of rise and release recovery missed its stretch row and was printed only in

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .rawfile import MeasureError
+from .step import crossing
 
 DROP = 0.98  # of the regulated value
 MINIMUM_POINTS = 10
@@ -22,6 +23,4 @@ def dropout_mv(vin, vout):
             f"VOUT never falls to {target:.4f} V (98% of {vout[0]:.4f} V) "
             f"down to VIN {vin[-1]:.3f} V"
         )
-    k = below[0]
-    vin_drop = vin[k - 1] + (target - vout[k - 1]) / (vout[k] - vout[k - 1]) * (vin[k] - vin[k - 1])
-    return (vin_drop - target) * 1e3
+    return (crossing(vin, vout, below[0], target) - target) * 1e3

@@ -27,9 +27,7 @@ def limit_ma(current, vout):
         raise MeasureError(
             f"VOUT never falls to {target:.4f} V up to {current[-1] * 1e3:.3f} mA"
         )
-    k = below[0]
-    fall = current[k - 1] + (target - vout[k - 1]) / (vout[k] - vout[k - 1]) * (current[k] - current[k - 1])
-    return fall * 1e3
+    return crossing(current, vout, below[0], target) * 1e3
 
 
 def edges(t, conductance):

@@ -135,62 +135,93 @@ devices move the undershoot at tt by 0.4 mV only, which points to the added wiri
 ## Results
 
 Every figure below was printed by one CI run (`bash .ci/run` on a clean clone of revision
-c826949 with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
+ff12a57 with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
 ss_hot, ff_hot) and the conditions of its row. In `signoff run signoff/funnel_sink.toml`
 fs_ota, fs_trte and fs_comp are simulated from their extracted layouts (capacitance only),
-and fs_bias, fs_softstart, fs_pass, fs_divider and fs_cout from their schematics with
-estimated wire loads. signoff's own table calls such rows "met on the schematic", because
-those five blocks have no layout.
+and fs_bias, fs_softstart, fs_pass, fs_limit, fs_divider and fs_cout from their schematics
+with estimated wire loads. signoff's own table calls such rows "met on the schematic",
+because those six blocks have no layout.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
-| ground current, 10 uA, VIN 3.0 V | <= 16 uA | 9.59 uA | tt | static |
-| dropout at 10 mA | <= 250 mV | 177.7 mV | ss_hot | dropout |
-| phase margin, 10 uA to 10 mA | >= 45 deg | 62.9 deg | ff_hot, 10 uA, VIN 3.3 V | loop |
-| gain margin, 10 uA to 10 mA | >= 8 dB | 20.3 dB | ss_hot, 10 uA, VIN 3.3 V | loop |
-| release recovery, VIN 1.8 V | <= 5 us | 2.39 us | ss_hot | step |
-| release recovery at tt | <= 5 us | 1.58 us | tt | step |
-| undershoot, VIN 1.8 V | <= 350 mV | 323.6 mV | ss_hot | step |
-| overshoot, VIN 1.8 V | <= 350 mV | 185.3 mV | ss_hot | step |
-| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1885 to 1.2177 V | all | static |
-| MN current at rest, 16 seeds | <= 10 nA | 0.076 nA | ff_hot | static |
-| start-up from en, 16 seeds | <= 100 us | 78.5 us | ss_cold, VIN 3.3 V, 10 mA | static |
-| model against transistors | <= 15% | 13.9% | tt | model |
-| mean recovery (stretch) | <= 2 us | 2.60 us (2.21 at tt), missed | ss_hot | step |
-| DC PSRR at 1 mA (stretch) | >= 40 dB | 60.6 dB | ss_cold | psrr |
+| ground current, 10 uA, VIN 3.0 V | <= 16 uA | 15.87 uA | tt | static |
+| dropout at 10 mA | <= 250 mV | 177.1 mV | ss_hot | dropout |
+| phase margin, 10 uA to 10 mA | >= 45 deg | 73.4 deg | ss_hot, 10 uA, VIN 3.3 V | loop |
+| gain margin, 10 uA to 10 mA | >= 8 dB | 21.7 dB | ss_cold, 10 uA, VIN 3.3 V | loop |
+| release recovery, VIN 1.8 V | <= 5 us | 2.44 us | ss_hot | step |
+| release recovery at tt | <= 5 us | 1.64 us | tt | step |
+| undershoot, VIN 1.8 V | <= 350 mV | 312.0 mV | ss_hot | step |
+| overshoot, VIN 1.8 V | <= 350 mV | 189.3 mV | ss_hot | step |
+| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1851 to 1.2075 V | all | static |
+| MN current at rest, 16 seeds | <= 10 nA | 0.073 nA | ff_hot | static |
+| start-up from en, 16 seeds | <= 100 us | 82.1 us | ss_cold, VIN 3.3 V, 10 mA | static |
+| model against transistors | <= 15% | 4.4% | tt | model |
+| mean recovery (stretch) | <= 2 us | 2.50 us (2.16 at tt), missed | ss_hot | step |
+| DC PSRR at 1 mA (stretch) | >= 40 dB | 60.9 dB | ss_hot | psrr |
 
-The project adds rows of its own on line steps, start-up, the TRTE path, the OTA and the
-enable logic.
+The ground current holds 6 uA of minimum load, so it meets its row by 0.13 uA. The project
+adds rows of its own on line steps, start-up, the TRTE path, the OTA, the enable logic, the
+unloaded output and the current limit.
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2177 V | static |
-| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 260.8 mV (ss_hot) | line |
-| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 306.8 mV (ss_hot) | line |
-| line step, rise 10 us after the fall | <= 350 mV | 260.9 mV (ss_hot) | line |
-| line step recoveries to 1% | <= 5 us | 3.82 us (re-rise, ss_hot) | line |
-| model's high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.476 to 1.487 | model |
-| en tied to vin, VIN ramped in 100 us, VOUT peak | <= 1.236 V | 1.2261 V (ss_hot) | vin_ramp |
-| TRTE forced on, phase margin | >= 45 deg | 67.7 deg | trte_loop |
-| TRTE forced on, gain margin | >= 8 dB | 11.2 dB | trte_loop |
-| TRTE forced on, VOUT ripple | <= 2 mV | 0.0052 mV | trte_loop |
-| release recovery at VIN 1.6 and 3.3 V | <= 5 us | 2.48 us | step |
-| overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 188.9 mV | step |
-| undershoot at VIN 1.6 and 3.3 V | <= 350 mV | 324.3 mV | step |
-| release recovery at tt, 16 seeds | <= 5 us | 1.19 to 3.13 us | step |
-| high threshold, multiple of the balanced copy, 16 seeds | 1.2 to 1.8 | 1.352 to 1.709 | trte_block |
-| low threshold, multiple of the balanced copy, 16 seeds | 0.4 to 0.6 | 0.456 to 0.542 | trte_block |
-| MN peak current, whatever VIN, 16 seeds | <= 600 uA | 252 uA | trte_block |
-| MN leakage at rest, 16 seeds | <= 3 nA | 0.077 nA | trte_block |
-| OTA VDS - VDSAT at ss_cold, VIN 1.3 V (gate side, diode side, tail) | >= 50 mV | 179, 71, 115 mV | ota_block |
+| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2075 V | static |
+| VOUT fall between en and 1.164 V, 16 seeds | <= 10 mV | 317.9 mV (ff_hot, 10 uA, VIN 3.3 V), missed | static |
+| no load, VOUT, 16 seeds | 1.164 to 1.236 V | 1.1901 to 1.2080 V | no_load |
+| no load, VOUT peak to peak, 16 seeds | <= 2 mV | 0.049 mV | no_load |
+| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 268.9 mV (ss_hot) | line |
+| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 320.9 mV (ss_hot) | line |
+| line step, rise 10 us after the fall | <= 350 mV | 268.7 mV (ss_hot) | line |
+| line step recoveries to 1% | <= 5 us | 3.51 us (fall, ss_hot) | line |
+| model's high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.492 to 1.504 | model |
+| en tied to vin, VIN ramped in 100 us, VOUT peak | <= 1.236 V | 1.2171 V (ff_hot) | vin_ramp |
+| the same, VIN ramped in 10 us to 1 ms | <= 1.236 V | 1.2504 V (ff_hot, 160 us), missed | vin_ramp |
+| TRTE forced on, phase margin | >= 45 deg | 66.3 deg | trte_loop |
+| TRTE forced on, gain margin | >= 8 dB | 9.3 dB | trte_loop |
+| TRTE forced on, VOUT ripple | <= 2 mV | 0.0051 mV | trte_loop |
+| release recovery at VIN 1.6 and 3.3 V | <= 5 us | 2.51 us | step |
+| overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 193.4 mV | step |
+| undershoot at VIN 1.6 and 3.3 V | <= 350 mV | 312.7 mV | step |
+| release recovery at tt, 16 seeds | <= 5 us | 0.89 to 2.27 us | step |
+| release recovery at ss_hot, 16 seeds | <= 5 us | 1.68 to 3.08 us | step |
+| high threshold, multiple of the balanced copy, 16 seeds | 1.2 to 1.8 | 1.342 to 1.694 | trte_block |
+| low threshold, multiple of the balanced copy, 16 seeds | 0.4 to 0.6 | 0.438 to 0.564 | trte_block |
+| MN peak current, whatever VIN, 16 seeds | <= 600 uA | 251 uA | trte_block |
+| MN leakage at rest, 16 seeds | <= 3 nA | 0.075 nA | trte_block |
+| OTA VDS - VDSAT at ss_cold, VIN 1.3 V (gate side, diode side, tail) | >= 50 mV | 180, 75, 115 mV | ota_block |
 | OTA open-loop gain, VIN 1.3 V | >= 36 dB | 37.1 dB (ss_cold) | ota_block |
 | enable with ibias absent (fs_bias alone) | <= 0.1 V | 0.06 mV | bias_block |
 | enable before ibias, en tied to vin (fs_bias alone) | <= 0.1 V | 30 mV | bias_block |
 | disabled, VIN current at 3.3 V | <= 1000 nA | 45 nA | disabled |
 | disabled, MN current | <= 10 nA | under 0.001 nA | disabled |
 | disabled, held nodes off their rail | <= 100 mV | under 0.001 mV | disabled |
-| en tied to vin, VOUT before the bias | <= 100 mV | 234.6 mV (ss_hot), missed | tied_enable |
-| en tied to vin, start-up after the bias | <= 100 us | 70.8 us | tied_enable |
+| en tied to vin, VOUT before the bias | <= 100 mV | 234.3 mV (ss_hot), missed | tied_enable |
+| en tied to vin, start-up after the bias | <= 100 us | 71.7 us | tied_enable |
+| current limit where VOUT has fallen 10%, VIN 1.6 and 3.3 V | 15 to 30 mA | 20.93 to 21.82 mA | limit |
+| current into 1 Ohm, VIN 1.6 and 3.3 V, 16 seeds | 15 to 30 mA | 19.23 to 26.45 mA | limit_op |
+| current into 1 Ohm, VIN 3.3 V | <= 30 mA | 22.87 mA (ff_hot) | limit_op |
+| overshoot on removal of a 0.1 Ohm short | <= 350 mV | 136.7 mV (ff_hot, VIN 3.3 V) | limit_short |
+| recovery to 1% after the short | <= 10 us | 4.05 us (ss_hot, VIN 3.3 V) | limit_short |
+| VOUT peak to peak in limit, short and 40 Ohm | <= 2 mV | under 0.001 mV | limit_short |
+| pull-up gain of fs_limit | >= 20 | 21.2 (ss_cold) | limit_block |
+| limit budget N (I_threshold + 24 uA / G) | 15 to 30 mA | 20.20 to 21.56 mA | limit_block |
+| the same with the fall boost at its most | <= 30 mA | 26.02 mA | limit_block |
+| sense ratio at the threshold | 190 to 210 | 200.1 to 205.2 | limit_block |
+| pbias load added by fs_limit | <= 1000 fF | 269 fF | limit_block |
+
+In the specification's up-step the sensed current peaks at 0.500 to 0.504 of the limit's
+threshold over the corners (step bench, VIN 1.8 V), so the limit stays out of the up-step
+with a factor of two in hand. The current limit at each corner, where VOUT has fallen 10%:
+
+| corner | VIN 1.6 V | VIN 3.3 V | into 1 Ohm at VIN 3.3 V |
+|---|---|---|---|
+| tt | 21.47 mA | 21.82 mA | 22.73 mA |
+| ss_cold | 21.49 mA | 21.80 mA | 22.55 mA |
+| ss_hot | 21.02 mA | 20.93 mA | 21.79 mA |
+| ff_hot | 21.33 mA | 21.76 mA | 22.87 mA |
+
+With no load beyond the divider and the minimum load, the regulator draws 11.3 to 20.8 uA
+from VIN over the corners, both VIN and the 16 seeds (no_load bench).
 
 `signoff run signoff/core.toml` judges the three drawn cells alone on their extracted
 layouts and ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match for each
@@ -200,18 +231,19 @@ cell and the planted layout fault caught.
 |---|---|---|
 | Cc over its design value at the same corner | 0.9 to 1.1 | 1.0013 to 1.0016 |
 | OTA open-loop gain at 1 mA, corner VIN | >= 36 dB | 40.0 to 42.2 dB |
-| high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.504 to 1.544 |
+| high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.504 to 1.541 |
 | low threshold, multiple of the balanced copy | 0.4 to 0.6 | 0.495 to 0.515 |
 
-`signoff run signoff/funnel_sink.toml` ended SIGNOFF OPEN in the same run: 42 of its 43
-rows met, the one missed row on the pending list, and its three planted circuit faults
-caught, each in a copy of the project:
+`signoff run signoff/funnel_sink.toml` ended SIGNOFF OPEN in the same run: 58 of its 61
+rows met, the three missed rows on the pending list, and three of its four planted circuit
+faults caught, each in a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
-| high_threshold | the sink comparator's threshold source at 6 pbias units instead of 3 | release recovery, 6.90 to 26.57 us over the corners (the ff_hot figure a lower bound) |
-| high_threshold_model | the same slip | the model's high threshold, 2.966 to 2.984 times the balanced copy |
-| feedforward_cap | the units of Cff_g 10 um wide instead of 30 um | undershoot at ss_hot, 357.2 mV |
+| high_threshold | the sink comparator's threshold source at 6 pbias units instead of 3 | release recovery, 4.22 to 6.14 us over the corners, missed at two |
+| high_threshold_model | the same slip | the model's high threshold, 2.987 to 3.025 times the balanced copy |
+| cascode_on_vout | the threshold leg's cascode gate on vout instead of the sense drain | current into 1 Ohm, 369 to 486 mA |
+| feedforward_cap | the units of Cff_g 10 um wide instead of 30 um | not caught: undershoot 239.7 to 337.4 mV, under the 350 mV row since the minimum load went in (pending) |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
@@ -221,19 +253,19 @@ From the same CI run. The load step is at VIN 1.8 V, and the line step at 1 mA.
 
 | corner | undershoot | overshoot | release recovery | line rise | line fall | line rise recovery |
 |---|---|---|---|---|---|---|
-| tt | 271.3 mV | 142.3 mV | 1.58 us | 241.0 mV | 279.0 mV | 3.06 us |
-| ss_cold | 230.9 mV | 123.5 mV | 1.95 us | 244.9 mV | 273.9 mV | 2.89 us |
-| ss_hot | 323.6 mV | 185.3 mV | 2.39 us | 260.8 mV | 306.8 mV | 3.77 us |
-| ff_hot | 309.8 mV | 163.6 mV | 1.37 us | 230.5 mV | 276.5 mV | 2.84 us |
+| tt | 261.6 mV | 144.2 mV | 1.64 us | 249.0 mV | 292.0 mV | 2.73 us |
+| ss_cold | 228.3 mV | 128.2 mV | 1.99 us | 254.1 mV | 287.9 mV | 2.66 us |
+| ss_hot | 312.0 mV | 189.3 mV | 2.44 us | 268.9 mV | 320.9 mV | 3.38 us |
+| ff_hot | 288.7 mV | 164.1 mV | 1.19 us | 237.3 mV | 288.6 mV | 2.50 us |
 
 Supply rejection at 1 mA from the psrr bench of the same run:
 
 | corner | 10 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|---|
-| tt | 66.8 dB | 44.2 dB | 24.3 dB | 5.8 dB | 0.3 dB |
-| ss_cold | 60.6 dB | 44.1 dB | 24.2 dB | 5.9 dB | 0.2 dB |
-| ss_hot | 60.7 dB | 42.0 dB | 22.1 dB | 4.5 dB | 0.1 dB |
-| ff_hot | 80.4 dB | 44.5 dB | 24.6 dB | 6.0 dB | 0.3 dB |
+| tt | 67.1 dB | 44.2 dB | 24.3 dB | 5.9 dB | 0.3 dB |
+| ss_cold | 61.1 dB | 44.1 dB | 24.3 dB | 5.9 dB | 0.2 dB |
+| ss_hot | 60.9 dB | 42.0 dB | 22.1 dB | 4.5 dB | 0.1 dB |
+| ff_hot | 80.9 dB | 44.5 dB | 24.6 dB | 6.0 dB | 0.3 dB |
 
 Above the loop's crossover the small-signal rejection is close to 0 dB. Large VIN steps
 are caught by the VIN edge boost instead, which is nonlinear and does not act on small
@@ -271,5 +303,6 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ngspice, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 PDK under
 `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list. The CI run above
-took 1546 s on 8 cores, 1201 s of them in the spec check of `signoff run signoff/funnel_sink.toml`, most of that
-in the 385 static runs on the extracted core.
+took 2272 s on 8 cores, 1845 s of them in the spec check of `signoff run
+signoff/funnel_sink.toml`, most of that in the 385 static runs, the 44 step runs and the
+128 no-load runs.
