@@ -159,7 +159,10 @@ because those six blocks have no layout.
 | mean recovery (stretch) | <= 2 us | 2.50 us (2.16 at tt), missed | ss_hot | step |
 | DC PSRR at 1 mA (stretch) | >= 40 dB | 60.9 dB | ss_hot | psrr |
 
-The ground current holds 6 uA of minimum load, so it meets its row by 0.13 uA. The project
+The ground current holds 6 uA of minimum load, so it meets its row by 0.13 uA. fs_limit
+draws under 0.01 uA of it: with fs_limit replaced by a short from sense to vout the same run
+reads 15.865 uA (`signoff sim signoff/funnel_sink.toml static --corner tt --at vdd=3.0 --at
+iload=10u --samples 0` on such a copy). The project
 adds rows of its own on line steps, start-up, the TRTE path, the OTA, the enable logic, the
 unloaded output and the current limit.
 
