@@ -210,7 +210,8 @@ benches of the reviewer's own at the four corners (cases D1 to D7).
      - serious
      - fs_limit's pull-up is a mirror of gain 21 to 22 with a ceiling of 78 to 102 uA. The limit
        settles at 20.2 to 21.6 mA against 24 uA of pull-down and 24.6 to 26.0 mA against 70 uA.
-       The removal overshoots by 63 to 133 mV and recovers in 2.9 to 4.2 us.
+       In the CI run of revision ff12a57 the removal overshoots by 68.4 to 136.7 mV and
+       recovers in 2.75 to 4.05 us.
      - ``limit_pull_up_gain``, ``limit_budget``, ``limit_budget_fall``,
        ``short_removal_overshoot``, ``short_removal_recovery``
    * - C4
