@@ -17,10 +17,12 @@ Ren vin en 1k
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
 Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
-Xtrte vin 0 vout gate trte_in nbias pbias disable fs_trte
+Xtrte vin 0 vout gate trte_in nbias pbias disable mng fs_trte
 Xcomp vout gate trte_in 0 fs_comp
-Xpass vin gate vout sense fs_pass
-Xlimit vin 0 vout gate sense nbias pbias disable fs_limit
+Xpass vin gate pass_out sense fs_pass
+Vpass pass_out vout 0
+Xlimit vin 0 vout gate sense nbias pbias disable tap fs_limit
+Xfloor vin 0 vout tap mng nbias pbias disable fs_floor
 Xdiv x vfb 0 fs_divider
 Xcout vout 0 fs_cout
 Iload vout 0 {iload}
@@ -31,6 +33,10 @@ Iload vout 0 {iload}
 * 1 TOhm shunt on every node lets Newton iteration converge and is far above any node's
 * impedance in the band of the loop.
 .options rshunt=1e12
+* With the pass-current floor the operating point at no load and VIN 3.3 V failed in gmin
+* stepping, source stepping and the transient fallback alike with the sparse solver, whose
+* pivots gave NaN on the floor's nA nodes; KLU found it at every corner and load.
+.options klu
 
 * PROBE
 vprobe x vout dc 0 ac 1
@@ -40,6 +46,8 @@ iprobe 0 x dc 0 ac 0
 op
 let vout_op = v(vout)
 echo "vout_op = $&vout_op"
+let pass_ua = i(vpass) * 1e6
+echo "pass_ua = $&pass_ua"
 * A failed operating point would give a rejection or margin of the wrong circuit, so the
 * run stops unless VOUT regulates.
 if abs(vout_op - 1.2) gt 0.1

@@ -19,12 +19,14 @@ Ren en_source en 1k
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
 Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
-Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
+Xtrte vin 0 sink gate trte_in nbias pbias disable mng fs_trte
 Vmn vout sink 0
 Xcomp vout gate trte_in 0 fs_comp
 Xpass vin gate vout sense_pass fs_pass
 Vsense sense_pass sense 0
-Xlimit vin 0 vout gate sense nbias pbias disable fs_limit
+Xlimit vin 0 vout gate sense nbias pbias disable tap fs_limit
+Xfloor vin 0 floor tap mng nbias pbias disable fs_floor
+Vfloor vout floor 0
 Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
 

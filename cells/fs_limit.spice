@@ -1,4 +1,4 @@
-.subckt fs_limit vin vss vout gate sense nbias pbias disable
+.subckt fs_limit vin vss vout gate sense nbias pbias disable tap
 
 * LIMIT BUDGET
 * The sense finger carries 1/200 of the pass current and the mirror passes a fifth of it to
@@ -26,6 +26,7 @@ XMN leg mirror vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u p
 * Without a cascode XMN's drain follows VIN through the excess node, and its DIBL made the
 * leg read 10% more at VIN 3.3 V than at 1.8 V. XMNC's gate is on the sense drain, which
 * never falls below the mirror diode, so the leg keeps working in a short.
+XMF tap mirror vss vss sg13_hv_nmos w=40u l=1u ng=5 as=7.9p ad=7.6p ps=57.8u pd=55.2u    ; 5 units to the pass-current floor, the whole sensed current
 XMNC excess sense leg vss sg13_hv_nmos w=16u l=1u ng=2 as=3.52p ad=2.72p ps=24.88u pd=16.68u    ; wide, holds leg near 0.4 V
 
 * THRESHOLD

@@ -29,13 +29,6 @@ XMRG ramp disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.6
 * about a quarter of it into VOUT through the 30 pF of fs_comp.
 XMOD vout disable vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u    ; sinks that coupling current at VIN 0.8 V
 
-* MINIMUM LOAD
-* With no load beyond the divider the loop has no phase margin (-14.5 deg at tt, VIN 3.3 V)
-* and VOUT relaxes between the window's low side and MN. A resistor keeps about 6 uA on the
-* pass device, which leaves 49.5 deg at ss_cold and VIN 3.3 V, where the sheet resistance is
-* highest; at 240 kOhm two of 16 seeds there still cycled.
-XRBL vout vss vss rhigh w=0.5u l=61u b=0    ; 200 kOhm, 6 uA at tt
-
 * ESTIMATED WIRE LOADS
 Cvref_soft vref_soft vss 5f
 Cvout vout vss 20f

@@ -1,4 +1,4 @@
-.subckt fs_trte vin vss vout gate trte_in nbias pbias disable
+.subckt fs_trte vin vss vout gate trte_in nbias pbias disable mng
 
 * INPUT MIRROR
 XMI0 trte_in trte_in vss vss sg13_hv_nmos w=3u l=6u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u    ; long, strong inversion at 1 uA against DIBL

@@ -416,7 +416,7 @@ def main():
         "fs_ota": lambda layout: mos_cell(layout, "fs_ota", OTA, OTA_ROWS, OTA_SPINES, OTA_PROBES,
                                           "vin vss vref vfb nbias disable gate copy".split()),
         "fs_trte": lambda layout: mos_cell(layout, "fs_trte", TRTE, TRTE_ROWS, TRTE_SPINES, TRTE_PROBES,
-                                           "vin vss vout gate trte_in nbias pbias disable".split(), TRTE_MIMS),
+                                           "vin vss vout gate trte_in nbias pbias disable mng".split(), TRTE_MIMS),
     }
     for name, build in drawn.items():
         layout = db.Layout()

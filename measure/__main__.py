@@ -6,10 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from .dropout import dropout_mv
+from .floor import floor_figures, preset_figures
 from .limit import block_figures, limit_ma, short_figures
 from .line import line_figures
 from .loop import margins, read_loop_gain
 from .rawfile import MeasureError, Raw
+from .release import release_zero_figures
 from .static import no_load_figures, static_figures, tied_figures
 from .step import sense_figures, step_figures
 
@@ -70,6 +72,7 @@ def static(arguments):
         -raw.vector(arguments.supply),
         raw.vector(arguments.load),
         sink,
+        raw.vector(arguments.floor) if arguments.floor else None,
     )
     return figures, []
 
@@ -99,6 +102,22 @@ def limit_block(arguments):
     offset = raw.vector("v(sense)") - raw.vector("v(vout)")
     figures = block_figures(raw.vector("i(vsense)"), -raw.vector("i(vsg)"), offset, raw.vector("i(vpass)"))
     return figures, []
+
+
+def floor_block(arguments):
+    directory = signoff_path(arguments.directory, "")
+    sweep = Raw(directory / "floor_block.raw")
+    figures = floor_figures(sweep.vector("i(vpass)"), sweep.vector("i(vfloor)"))
+    preset = Raw(directory / "floor_preset.raw")
+    figures.update(preset_figures(
+        preset.vector("time"), preset.vector("i(vfloor)"), preset.vector("v(mng)"), figures["clamp_ua"] * 1e-6
+    ))
+    return figures, []
+
+
+def release_zero(arguments):
+    raw = Raw(signoff_path(arguments.raw, "release_zero.raw"))
+    return release_zero_figures(raw.vector("time"), raw.vector(arguments.vout), raw.vector(arguments.load)), []
 
 
 def no_load(arguments):
@@ -152,6 +171,16 @@ def parser():
     command.add_argument("raw", nargs="?", help="DC sweep raw file (default $SIGNOFF_DIR/limit_block.raw)")
     command.set_defaults(run=limit_block)
 
+    command = subcommands.add_parser("floor_block", help="clamp, threshold, gain and preset of the pass-current floor")
+    command.add_argument("directory", nargs="?", help="folder with floor_block.raw and floor_preset.raw (default $SIGNOFF_DIR)")
+    command.set_defaults(run=floor_block)
+
+    command = subcommands.add_parser("release_zero", help="release to no load, the tail at no load and the step up from it")
+    command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/release_zero.raw)")
+    command.add_argument("--vout", default="v(vout)")
+    command.add_argument("--load", default="i(vload)")
+    command.set_defaults(run=release_zero)
+
     command = subcommands.add_parser("static", help="operating point and start-up time from enable")
     command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/static.raw)")
     command.add_argument("--vout", default="v(vout)", help="output voltage vector")
@@ -159,6 +188,7 @@ def parser():
     command.add_argument("--supply", default="i(vin)", help="current of the VIN source, negative when it supplies")
     command.add_argument("--load", default="i(vload)", help="load current vector, positive out of vout")
     command.add_argument("--sink", default=SINK, help="vectors that add up to MN's drain current, comma separated")
+    command.add_argument("--floor", help="the floor's sink current vector, positive out of vout")
     command.set_defaults(run=static)
 
     command = subcommands.add_parser("no_load", help="VOUT, its ripple and the VIN current with no load")

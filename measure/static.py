@@ -45,16 +45,17 @@ def startup_fall(t, vout, start):
     return (np.maximum.accumulate(rise) - rise).max()
 
 
-def static_figures(t, vout, enable, supply, load, sink):
+def static_figures(t, vout, enable, supply, load, sink, floor=None):
     """Operating point over the last AVERAGE of a start-up from enable.
 
-    supply is the current into vin, load the current out of vout, sink MN's drain current.
+    supply is the current into vin, load the current out of vout, sink MN's drain current and
+    floor the pass-current floor's sink, where the bench reads it.
     """
     start = t[-1] - AVERAGE
     if start <= t[0]:
         raise MeasureError(f"the record is shorter than {AVERAGE * 1e6:.0f} us")
     enabled = t >= rising_edge(t, enable, "en")
-    return {
+    figures = {
         "vout": mean_over(t, vout, start, t[-1]),
         "ignd_ua": (mean_over(t, supply, start, t[-1]) - mean_over(t, load, start, t[-1])) * 1e6,
         "imn_na": np.abs(window(t, sink, start, t[-1])[1]).max() * 1e9,
@@ -62,6 +63,9 @@ def static_figures(t, vout, enable, supply, load, sink):
         "vout_peak": vout[enabled].max(),
         "startup_fall_mv": startup_fall(t, vout, rising_edge(t, enable, "en")) * 1e3,
     }
+    if floor is not None:
+        figures["floor_na"] = mean_over(t, floor, start, t[-1]) * 1e9
+    return figures
 
 
 def no_load_figures(t, vout, supply):

@@ -21,7 +21,8 @@ Xpass vin gate pass_out sense_pass fs_pass
 Vpass pass_out vout 0
 Vsense sense_pass sense 0
 
-XDUT vin 0 vout gate sense nbias pbias disable fs_limit
+XDUT vin 0 vout gate sense nbias pbias disable tap fs_limit
+Vtap tap 0 0.4
 
 .control
 op

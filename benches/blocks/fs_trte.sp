@@ -34,7 +34,7 @@ Vout vout_src 0 1.2
 Vmn vout_src vout 0
 Cfft vout copy 0.5p
 
-XDUT vin 0 vout gate copy nbias pbias disable fs_trte
+XDUT vin 0 vout gate copy nbias pbias disable mng fs_trte
 
 .save v(vsup) v(xdut.hi) v(xdut.hs) v(xdut.lo) i(vvin) i(vcopy) i(vgm) i(vmn) i(vtail)
 .control

@@ -7,7 +7,7 @@ Iin 0 trte_in 1u
 Vsg vin gate 0.6
 Vout vout 0 1.25
 Vmn vout sink 0
-Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
+Xtrte vin 0 sink gate trte_in nbias pbias disable mng fs_trte
 
 .control
 set num_threads=1

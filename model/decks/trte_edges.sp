@@ -7,7 +7,7 @@ Iin 0 trte_in pwl(0 {rest} 5u {rest} 5.01u {high} 10u {high} 10.01u {rest} 15u {
 Vsg vin gate {vsg}
 Vout vout 0 1.25
 Vmn vout sink 0
-Xtrte vin 0 sink gate trte_in nbias pbias disable fs_trte
+Xtrte vin 0 sink gate trte_in nbias pbias disable mng fs_trte
 
 .control
 set num_threads=1
