@@ -89,6 +89,7 @@ FIG_STATIC := static --corner tt --samples 0 --at vdd=1.8 --at iload=1m
 FIG_NOISE := noise --corner tt
 FIG_MODEL := model --corner tt
 FIG_LIMIT := limit --corner tt --at vdd=1.6,1.8,3.3 -j 2
+FIG_GROUND := ground_curve --corner tt --at vdd=3.0
 MODEL_VIEW := model fitted to block runs of the extracted core; transistors: extracted core (fs_ota, fs_trte, fs_comp), other blocks schematic
 LIMIT_RUNS := $(foreach vdd,1.6 1.8 3.3,$(FIGURE_RUNS).limit/spec/limit/tt_vdd_$(vdd))
 LOOP_RUNS := $(foreach case,iload_10u_vdd_1.8 iload_10m_vdd_1.8 iload_10u_vdd_3.3 iload_10m_vdd_3.3,\
@@ -110,6 +111,7 @@ figures: venv layout
 	$(call figure,loop,$(FIG_LOOP),$(LOOP_RUNS),loop_tt.png)
 	$(call figure,startup,$(FIG_STATIC),$(FIGURE_RUNS).static/spec/static/tt_iload_1m_vdd_1.8/static.raw,startup_tt.png)
 	$(call figure,limit,$(FIG_LIMIT),$(LIMIT_RUNS),limit_tt.png)
+	$(call figure,ground,$(FIG_GROUND),$(FIGURE_RUNS).ground_curve/spec/ground_curve/tt_vdd_3.0/ground_curve.raw,ground_tt.png)
 	$(call figure,noise,$(FIG_NOISE),$(FIGURE_RUNS).noise/spec/noise/tt/noise.raw,noise_tt.png)
 	$(call figure,model,$(FIG_MODEL),$(FIGURE_RUNS).model/spec/model/tt,model_vs_transistors_tt.png) --view "$(MODEL_VIEW)"
 

@@ -255,6 +255,12 @@ Typical performance curves
    Output current and VOUT against load resistance, tt, VIN 1.6, 1.8 and 3.3 V, with
    10 uA of further load. The image names the run that made it.
 
+.. figure:: figures/ground_tt.png
+   :width: 80%
+
+   Ground current and the floor's sink against load from no load to 10 mA, tt, VIN 3.0 V.
+   The floor's sink fades out near 7 uA of load. The image names the run that made it.
+
 .. figure:: figures/noise_tt.png
    :width: 80%
 

@@ -7,6 +7,7 @@ import numpy as np
 
 from .dropout import dropout_mv
 from .floor import floor_figures, preset_figures
+from .ground import ground_figures
 from .limit import block_figures, limit_ma, short_figures
 from .line import line_figures
 from .loop import margins, read_loop_gain
@@ -120,6 +121,14 @@ def release_zero(arguments):
     return release_zero_figures(raw.vector("time"), raw.vector(arguments.vout), raw.vector(arguments.load)), []
 
 
+def ground_curve(arguments):
+    raw = Raw(signoff_path(arguments.raw, "ground_curve.raw"))
+    figures = ground_figures(
+        raw.vector(arguments.load), -raw.vector(arguments.supply), raw.vector(arguments.floor)
+    )
+    return figures, []
+
+
 def no_load(arguments):
     raw = Raw(signoff_path(arguments.raw, "no_load.raw"))
     return no_load_figures(raw.vector("time"), raw.vector(arguments.vout), -raw.vector(arguments.supply)), []
@@ -190,6 +199,13 @@ def parser():
     command.add_argument("--sink", default=SINK, help="vectors that add up to MN's drain current, comma separated")
     command.add_argument("--floor", help="the floor's sink current vector, positive out of vout")
     command.set_defaults(run=static)
+
+    command = subcommands.add_parser("ground_curve", help="ground current and the floor's sink against load")
+    command.add_argument("raw", nargs="?", help="DC sweep raw file (default $SIGNOFF_DIR/ground_curve.raw)")
+    command.add_argument("--supply", default="i(vin)", help="current of the VIN source, negative when it supplies")
+    command.add_argument("--load", default="i(vload)", help="load current vector, positive out of vout")
+    command.add_argument("--floor", default="i(vfloor)", help="the floor's sink current vector, positive out of vout")
+    command.set_defaults(run=ground_curve)
 
     command = subcommands.add_parser("no_load", help="VOUT, its ripple and the VIN current with no load")
     command.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/no_load.raw)")

@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.ground import FADED, LOADS, ground_figures  # noqa: E402
 from measure.limit import limit_ma  # noqa: E402
 from measure.line import line_figures  # noqa: E402
 from measure.loop import margins, phase_degrees, read_loop_gain  # noqa: E402
@@ -26,6 +27,9 @@ LINE_WINDOW_US = (95, 190)
 STARTUP_WINDOW_US = (0, 80)
 REMAINING_LOAD = 10e-6  # A, Irest of benches/limit.sp
 LIMIT_SWEEP = "res-sweep"
+GROUND_SWEEP = "v(v-sweep)"
+GROUND_LINEAR_UA = 20  # uA, the end of the linear panel
+GROUND_LOG_UA = (1, 1e4)  # uA, the span of the log panel
 
 
 class PlotError(Exception):
@@ -359,6 +363,51 @@ def plot_limit(arguments):
     report(figures)
 
 
+def plot_ground(arguments):
+    """Ground current and the floor's sink against load, linear near no load and log above."""
+    raw = open_raw(arguments.raw[0], GROUND_SWEEP)
+    load, supply, sink = raw.vector("i(vload)"), -raw.vector("i(vin)"), raw.vector("i(vfloor)")
+    figures = ground_figures(load, supply, sink)
+    load_ua, ground_ua, sink_ua = load * 1e6, (supply - load) * 1e6, sink * 1e6
+
+    fig, (near, wide) = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": (2, 3)})
+    for axis in (near, wide):
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=8)
+        axis.set_xlabel("load current (uA)", fontsize=8)
+    near.set_xlim(0, GROUND_LINEAR_UA)
+    wide.set_xlim(*GROUND_LOG_UA)
+    wide.set_xscale("log")
+
+    shown = load_ua <= GROUND_LINEAR_UA
+    near.plot(load_ua[shown], ground_ua[shown], linewidth=LINE, color="C0", label="ground current")
+    near.plot(load_ua[shown], sink_ua[shown], linewidth=LINE, color="C1", label="floor's sink")
+    shown = (load_ua >= GROUND_LOG_UA[0]) & (load_ua <= GROUND_LOG_UA[1])
+    wide.plot(load_ua[shown], ground_ua[shown], linewidth=LINE, color="C0")
+    wide.plot(load_ua[shown], sink_ua[shown], linewidth=LINE, color="C1")
+
+    for name, level in LOADS.items():
+        axis = near if level * 1e6 <= GROUND_LINEAR_UA else wide
+        axis.plot(level * 1e6, figures[f"ignd_{name}_ua"], "o", markersize=3, color="C0", clip_on=False)
+    near.plot(0, figures["sink_0_na"] * 1e-3, "o", markersize=3, color="C1", clip_on=False)
+    near.axvline(figures["faded_load_ua"], color="grey", linewidth=0.5, linestyle="--",
+                 label=f"sink below {FADED * 1e9:.0f} nA from {figures['faded_load_ua']:.2f} uA")
+    near.set_ylim(0, None)
+    wide.set_ylim(0, None)
+    label(near, "current (uA)")
+    near.legend(fontsize=6, loc="upper right")
+    near.set_title("near no load", fontsize=8)
+    wide.set_title("to 10 mA", fontsize=8)
+    fig.suptitle(
+        f"Ground current and the floor's sink against load, {condition(case_of(arguments.raw[0]))}\n"
+        f"ground current {figures['ignd_0_ua']:.1f} uA at no load, {figures['ignd_10u_ua']:.1f} at 10 uA, "
+        f"{figures['ignd_1m_ua']:.1f} at 1 mA, {figures['ignd_10m_ua']:.1f} at 10 mA",
+        fontsize=8,
+    )
+    save(fig, arguments.png, arguments.run, arguments.view, [case_of(arguments.raw[0])])
+    report(figures)
+
+
 def model_waveform(path):
     try:
         data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
@@ -416,6 +465,7 @@ CURVES = {
     "noise": (plot_noise, "output noise density, from noise.raw"),
     "limit": (plot_limit, "output current against load resistance, from run folders with limit.raw"),
     "model": (plot_model, "model against transistors, from a model bench run folder"),
+    "ground": (plot_ground, "ground current and the floor's sink against load, from ground_curve.raw"),
 }
 
 
