@@ -8,6 +8,9 @@ LIGHT_LOAD = 10e-6  # A, the specification's light load
 FIT = (0.2, 0.7)  # of the clamp, the span of the gain fit
 SETTLED = 0.9  # of the clamp, where the preset has driven the sink
 MINIMUM_POINTS = 10
+# The fitted law at the sweep's lowest pass current must lie this far above the sink there,
+# so that the sweep runs into the clamp rather than starting inside the fade.
+CLAMP_MARGIN = 0.05
 
 
 def sink_at(pass_current, sink, level):
@@ -42,6 +45,15 @@ def floor_figures(pass_current, sink):
     gain = -slope
     threshold = intercept / gain
 
+    # A sweep that starts inside the fade would give its first point as the clamp. There the
+    # fitted law is no higher than the sink; in a clamped sweep it lies well above it.
+    law = gain * (threshold - pass_current[0])
+    if law < (1 + CLAMP_MARGIN) * clamp:
+        raise MeasureError(
+            f"the sweep starts at {pass_current[0] * 1e6:.3f} uA, where the fitted law gives {law * 1e6:.3f} uA "
+            f"against {clamp * 1e6:.3f} uA sunk: it starts inside the fade and never reaches the clamp"
+        )
+
     # The pass current settles where it carries the divider and the floor's sink.
     surplus = pass_current - sink - DIVIDER
     above = np.flatnonzero(surplus > 0)
@@ -62,6 +74,8 @@ def preset_figures(t, sink, mng, clamp):
     level = 0.5 * mng.max()
     if level <= 0:
         raise MeasureError("MN's gate never rises")
+    if mng[0] > level:
+        raise MeasureError(f"MN's gate is above {level:.3f} V from the start of the record, so its rise is not in it")
     rise = np.argmax(mng > level)
     start = crossing(t, mng, rise, level)
     reached = np.flatnonzero((t > start) & (sink >= SETTLED * clamp))
@@ -72,5 +86,5 @@ def preset_figures(t, sink, mng, clamp):
         raise MeasureError(f"the sink is at {SETTLED:.0%} of its clamp already when MN's gate rises")
     return {
         "preset_us": (crossing(t, sink, k, SETTLED * clamp) - start) * 1e6,
-        "rest_sink_na": sink[t < start].max() * 1e9 if rise > 0 else float("nan"),
+        "rest_sink_na": sink[:rise].max() * 1e9,
     }

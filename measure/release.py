@@ -3,7 +3,7 @@
 import numpy as np
 
 from .rawfile import MeasureError
-from .step import band_entry, extreme, window
+from .step import HEAVY_FLATNESS, band_entry, extreme, settled_value, window
 
 ZERO = 1e-9  # A, a load at or below this is no load
 OBSERVED = 100e-6  # s, the record at no load after each release
@@ -34,7 +34,7 @@ def release_zero_figures(t, vout, load):
     """For each release to no load: the time from VOUT's peak until it stays within 1% of its
     final value (the mean over the last 20 us of the 100 us at no load), and VOUT's
     peak-to-peak over those 20 us. For the step up from no load: the undershoot below that
-    final value."""
+    final value. VOUT must have settled in the microsecond before each release."""
     if np.any(np.diff(t) < 0):
         raise MeasureError("time runs backwards")
     edges = load_edges(t, load)
@@ -49,7 +49,12 @@ def release_zero_figures(t, vout, load):
                     f"the release from {before * 1e3:g} mA is followed by {(following - end) * 1e6:.1f} us "
                     f"at no load, not {OBSERVED * 1e6:g} us"
                 )
-            stop = end + OBSERVED
+            # VOUT must have settled under the load before it is released. A record in which
+            # it is still starting up or swinging has no overshoot to time.
+            settled_value(t, vout, start, lambda mean: HEAVY_FLATNESS * abs(mean), f"release from {before * 1e3:g} mA")
+            # The length check lets the record fall short of OBSERVED by up to a nanosecond,
+            # as a last time point a rounding error short of the stop time does.
+            stop = min(end + OBSERVED, following)
             times, values = window(t, vout, stop - TAIL, stop)
             final = np.trapezoid(values, times) / TAIL
             time_peak, _ = extreme(t, vout, start, stop, np.argmax)

@@ -75,6 +75,7 @@ def test_replicas_carry_no_mismatch_of_their_own():
         ("fs_ota.sp", {"xdut": "fs_ota", "xpass": "fs_pass", "xdiv": "fs_divider"}),
         ("fs_trte.sp", {"xdut": "fs_trte", "xbias": "fs_bias"}),
         ("fs_limit.sp", {"xdut": "fs_limit", "xbias": "fs_bias", "xpass": "fs_pass"}),
+        ("fs_floor.sp", {"xdut": "fs_floor", "xbias": "fs_bias", "xpass": "fs_pass", "xlimit": "fs_limit"}),
     ],
 )
 def test_cells_are_instantiated_with_all_their_ports(deck, instances):

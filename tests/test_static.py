@@ -221,3 +221,60 @@ def test_peak_before_enable_is_not_counted(tmp_path):
     deck = simulate("static.sp", tmp_path, ["static.raw"], tbump1=2e-6, bump1=2.0)
     figures = static(tmp_path)
     assert figures["vout_peak"] == pytest.approx(deck["vfinal"], abs=2e-3)
+
+
+# FLOOR SINK
+# The static bench reads the pass-current floor's sink in Vfloor; floor_na is its mean over
+# the last 50 us, here 250 to 300 us.
+
+FLOOR = ["--floor", "i(vfloor)"]
+
+
+def static_with_floor(folder):
+    code, printed, diagnostics = run_measure("static", *SINK, *FLOOR, signoff_dir=folder)
+    assert code == 0, diagnostics
+    raw = Raw(folder / "static.raw")
+    figures = static_figures(
+        raw.vector("time"), raw.vector("v(vout)"), raw.vector("v(en)"),
+        -raw.vector("i(vin)"), raw.vector("i(vload)"), raw.vector("i(vsink)"), raw.vector("i(vfloor)"),
+    )
+    assert printed == pytest.approx(figures, rel=1e-5)
+    return printed
+
+
+@pytest.mark.parametrize("slope", [0.0, 100e-6, -50e-6], ids=["flat", "rising", "falling"])
+def test_floor_sink_is_the_mean_of_the_last_50_us(tmp_path, slope):
+    # A ramp's mean over the window is its value in the middle, at 275 us, which neither end
+    # of the window nor the end of the record gives.
+    deck = simulate("static.sp", tmp_path, ["static.raw"], floorrest=20e-9, floorslope=slope)
+    figures = static_with_floor(tmp_path)
+    assert figures["floor_na"] == pytest.approx((deck["floorrest"] + slope * 275e-6) * 1e9, rel=1e-4)
+    without = static(tmp_path)
+    assert "floor_na" not in without
+    assert without == pytest.approx({name: value for name, value in figures.items() if name != "floor_na"})
+
+
+@pytest.mark.parametrize("when, counted", [(260e-6, True), (200e-6, False)], ids=["inside", "before"])
+def test_floor_spike_counts_by_its_area_inside_the_window(tmp_path, when, counted):
+    # A 1 uA triangle 400 ns wide adds 1 uA * 200 ns / 50 us = 4 nA to the mean inside the
+    # window and nothing before it.
+    deck = simulate("static.sp", tmp_path, ["static.raw"], floorslope=0, floorspike=1e-6, tfloorspike=when)
+    figures = static_with_floor(tmp_path)
+    expected = deck["floorrest"] + (1e-6 * 200e-9 / 50e-6 if counted else 0)
+    assert figures["floor_na"] == pytest.approx(expected * 1e9, abs=0.05)
+
+
+def test_missing_floor_vector_fails(tmp_path):
+    simulate(
+        "static.sp",
+        tmp_path,
+        ["static.raw"],
+        edits=[("i(vsink) i(vfloor)", "i(vsink)")],
+    )
+    code, printed, diagnostics = run_measure("static", *SINK, *FLOOR, signoff_dir=tmp_path)
+    assert code != 0
+    assert printed == {}
+    assert "no vector i(vfloor)" in diagnostics
+    code, printed, diagnostics = run_measure("static", *SINK, signoff_dir=tmp_path)
+    assert code == 0, diagnostics
+    assert "floor_na" not in printed
