@@ -1,13 +1,15 @@
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from measure.rawfile import MeasureError
+from measure.release import release_zero_figures
 from measure.step import step_figures
 
 from . import blocks, grid, parameters
-from .regulator import ModelError, Regulator, pulse
+from .regulator import ModelError, Regulator, pulse, release_zero
 
 SPEC_STEP = {"light": 10e-6, "heavy": 10e-3, "edge": 1e-6}
 
@@ -26,6 +28,12 @@ def model_step(values, vin, sink=True):
     return figures, time, vout, load
 
 
+def model_release_zero(values, vin):
+    """The release-to-no-load bench's load on the model, read by that bench's measure."""
+    time, vout, load = release_zero(values, vin)
+    return release_zero_figures(time, vout, load), time, vout, load
+
+
 def bench(arguments):
     """The command bench: block runs, fit, model step and transistor step at one corner."""
     simulator = blocks.Simulator()
@@ -40,6 +48,7 @@ def bench(arguments):
     # MODEL
     figures, time, vout, load = model_step(values, vdd)
     without = model_step(values, vdd, sink=False)[0]
+    zero, zero_time, zero_vout, zero_load = model_release_zero(values, vdd)
     regulator = Regulator(values, vdd)
     levels = parameters.thresholds(values, vdd)
     _, _, balanced = regulator.static(1e-3)
@@ -50,6 +59,7 @@ def bench(arguments):
     error = abs(figures["release_us"] - transistor["release_us"]) / transistor["release_us"] * 100
 
     write_waveforms(simulator.directory / "model_step.csv", time, vout, load)
+    write_waveforms(simulator.directory / "model_release_zero.csv", zero_time, zero_vout, zero_load)
     print_figure("recovery_us", figures["release_us"])
     print_figure("transistor_recovery_us", transistor["release_us"])
     if bounded:
@@ -65,6 +75,18 @@ def bench(arguments):
     print_figure("high_threshold_ratio", levels["sink"] / balanced)
     print_figure("pullup_threshold_ratio", levels["up"] / balanced)
     print_figure("low_threshold_ratio", levels["low"] / balanced)
+
+    # PASS-CURRENT FLOOR
+    # Its law as fitted, and the release to no load with the figures of release_zero.
+    floor = values["floor"]
+    print_figure("floor_gain", floor["gain"])
+    print_figure("floor_threshold_ua", floor["threshold"] * 1e6)
+    print_figure("floor_clamp_ua", floor["clamp"] * 1e6)
+    print_figure("floor_pole_khz", 1e-3 / (2 * math.pi * floor["lag"]))
+    print_figure("floor_preset_us", floor["preset"] * 1e6)
+    for name in ("release_10ma_us", "release_1ma_us", "tail_10ma_mv", "tail_1ma_mv"):
+        print_figure(f"zero_{name}", zero[name])
+    print_figure("zero_up_mv", zero["up_from_zero_mv"])
 
 
 GRID_POINTS = (  # VIN, light and heavy load, away from the specification's step
@@ -121,6 +143,12 @@ def step(arguments):
         print_figure(name, value)
 
 
+def no_load_release(arguments):
+    values = parameters.load(arguments.parameters)
+    for name, value in model_release_zero(values, arguments.vin)[0].items():
+        print_figure(name, value)
+
+
 def static(arguments):
     values = parameters.load(arguments.parameters)
     for name, value in grid.static_errors(values).items():
@@ -139,6 +167,10 @@ def main():
     command.add_argument("--vin", type=float, default=1.8)
     command.add_argument("--without-sink", action="store_true", help="MN's gate tied low")
 
+    command = commands.add_parser("release_zero", help="the releases to no load of benches/release_zero.sp on the model")
+    command.add_argument("parameters")
+    command.add_argument("--vin", type=float, default=1.8)
+
     command = commands.add_parser("static", help="offset, line and load regulation")
     command.add_argument("parameters")
 
@@ -149,7 +181,7 @@ def main():
     command.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
 
     arguments = parser.parse_args()
-    handlers = {"bench": bench, "points": points, "step": step, "static": static, "grid": grid.main}
+    handlers = {"bench": bench, "points": points, "step": step, "release_zero": no_load_release, "static": static, "grid": grid.main}
     try:
         handlers[arguments.command](arguments)
     except (ModelError, MeasureError, blocks.SimulationError) as error:

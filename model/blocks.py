@@ -11,6 +11,7 @@ from measure.step import step_figures
 
 DECKS = Path(__file__).parent / "decks"
 STEP_BENCH = Path(__file__).parent.parent / "benches" / "step.sp"
+FLOOR_BENCH = Path(__file__).parent.parent / "benches" / "blocks" / "fs_floor.sp"
 VIN_GRID = (1.6, 1.8, 2.5, 3.3)
 
 # SWEEP GRIDS
@@ -169,6 +170,25 @@ def trte_edges(simulator, vin, rest, high, vsg):
         "gate": -raw.vector("i(vsg)"),
         "sink": raw.vector("i(vmn)"),
     }
+
+
+def floor_block(simulator):
+    """The floor's block bench of signoff, as it stands: its sweep of the pass gate and its preset."""
+    folder, _ = simulator.run("floor_block", FLOOR_BENCH.read_text())
+    sweep = Raw(folder / "floor_block.raw")
+    preset = Raw(folder / "floor_preset.raw")
+    return (
+        {"vsg": sweep.vector("v(v-sweep)"), "pass": sweep.vector("i(vpass)"), "sink": sweep.vector("i(vfloor)")},
+        {"time": preset.vector("time"), "sink": preset.vector("i(vfloor)"), "mng": preset.vector("v(mng)")},
+    )
+
+
+def floor_pole(simulator, vin, vsg):
+    """Frequency and the floor's sink over the pass current, with a small drive on the pass gate at vsg."""
+    folder, _ = simulator.deck("floor_pole", {"vin": vin, "vsg": f"{vsg:.6g}"})
+    raw = Raw(folder / "floor_pole.raw")
+    frequency = np.real(raw.vector("frequency", complex_values=True))
+    return frequency, raw.vector("i(vfloor)", complex_values=True) / raw.vector("i(vpass)", complex_values=True)
 
 
 # TRANSISTOR STEP

@@ -5,11 +5,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from measure.floor import SETTLED, floor_figures, preset_figures
+
 from . import blocks
-from .regulator import ModelError, Table1, Table2, at_vin, first_order_time
+from .regulator import FIRING, ModelError, Table1, Table2, at_vin, first_order_time
 
 VREF = 1.0  # V at the OTA's vref input
-FIRING = 1e-6  # A of MN or window current that marks a threshold
 EDGE_VSG = 0.6  # V, the pass gate near light load
 OVERDRIVE = 1.25  # of a threshold, the least step of the edge deck
 
@@ -55,6 +56,7 @@ def measure(simulator, vdd, corner):
         raise ModelError(f"a threshold of {max(levels['sink'], levels['up']):.3g} A lies beyond the swept inputs")
     edges = blocks.trte_edges(simulator, vdd, parameters["trte"]["middle"], high, EDGE_VSG)
     parameters["delays"] = delays(parameters, vdd, edges, high)
+    parameters["floor"] = floor(simulator, vdd)
     return parameters
 
 
@@ -114,13 +116,51 @@ def delays(parameters, vin, edges, top):
     }
 
 
+def floor(simulator, vdd):
+    """Sink law, slow lag and preset of the pass-current floor at VIN vdd, used at every VIN.
+
+    The law (K, I_T and the clamp) and the preset come from the floor's block bench, read
+    by its own measure: the preset's time constant is the lag that reaches 90% of the clamp
+    as late as the bench's sink does. The slow lag is the floor's pole, where its sink over
+    the pass current has fallen by 3 dB, at the no-load point of the same sweep.
+    """
+    sweep, preset = blocks.floor_block(simulator)
+    law = floor_figures(sweep["pass"], sweep["sink"])
+    clamp = law["clamp_ua"] * 1e-6
+    timing = preset_figures(preset["time"], preset["sink"], preset["mng"], clamp)
+
+    if np.any(np.diff(sweep["pass"]) <= 0):
+        raise ModelError("the floor bench's pass current does not rise along its sweep")
+    vsg = float(np.interp(law["no_load_pass_ua"] * 1e-6, sweep["pass"], sweep["vsg"]))
+    frequency, response = blocks.floor_pole(simulator, vdd, vsg)
+    return {
+        "gain": float(law["gain"]),
+        "threshold": float(law["threshold_ua"]) * 1e-6,
+        "clamp": float(clamp),
+        "lag": 1 / (2 * math.pi * pole(frequency, np.abs(response))),
+        "preset": first_order_time(timing["preset_us"] * 1e-6, 0.0, clamp, SETTLED * clamp),
+    }
+
+
+def pole(frequency, magnitude):
+    """Frequency at which a first-order response has fallen 3 dB below its value at the lowest one."""
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < level)
+    if below.size == 0 or below[0] == 0:
+        raise ModelError(f"the response never falls 3 dB from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    k = below[0]
+    share = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
+    return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
+
+
 # PARAMETER FILE
 
 SCALARS = {
     "passives": ("beta", "rdiv", "cout", "cff", "cc", "rz", "cft", "cgate"),
     "delays": ("up_on", "up_off", "sink_on", "sink_off", "down_on", "down_off"),
+    "floor": ("gain", "threshold", "clamp", "lag", "preset"),
 }
-POSITIVE = {"rdiv", "cout", "cff", "cc", "rz", "cft", "beta"}
+POSITIVE = {"rdiv", "cout", "cff", "cc", "rz", "cft", "beta", "gain", "threshold", "clamp", "lag", "preset"}
 
 
 def save(parameters, path):

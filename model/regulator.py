@@ -6,6 +6,9 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 
+FIRING = 1e-6  # A of MN or window current that marks a threshold; MN above it sets the floor's preset
+
+
 class ModelError(Exception):
     pass
 
@@ -67,8 +70,9 @@ def at_vin(grids, tables, vin):
 class Regulator:
     """Large-signal model of the regulator at one corner and one VIN.
 
-    States: VOUT, the pass gate, the node between Rz and Cc, and the input current as
-    each of the three TRTE comparators sees it after its own turn-on or turn-off delay.
+    States: VOUT, the pass gate, the node between Rz and Cc, the input current as each of
+    the three TRTE comparators sees it after its own turn-on or turn-off delay, and the sink
+    of the pass-current floor.
     """
 
     def __init__(self, parameters, vin, sink=True):
@@ -103,10 +107,29 @@ class Regulator:
 
         self.delays = p["delays"]
 
+        floor = p["floor"]
+        self.floor_gain = floor["gain"]
+        self.floor_threshold = floor["threshold"]
+        self.floor_clamp = floor["clamp"]
+        self.floor_lag = floor["lag"]
+        self.floor_preset = floor["preset"]
+
     # STATIC CURRENTS
 
     def mn(self, drive):
         return self.sink_current(drive) if self.sink_enabled else 0.0
+
+    def floor_law(self, pass_current):
+        """The floor's sink once its lag has settled: K (I_T - I_pass), clipped to 0 and I_clamp."""
+        return min(max(self.floor_gain * (self.floor_threshold - pass_current), 0.0), self.floor_clamp)
+
+    def preset(self, sink_drive):
+        """The floor's fast-on preset, on while MN's gate is on (so never with MN's gate tied low)."""
+        return self.mn(sink_drive) > FIRING
+
+    def floor_target(self, pass_current, sink_drive):
+        """Where the floor's sink heads: its clamp under the preset, otherwise its law."""
+        return self.floor_clamp if self.preset(sink_drive) else self.floor_law(pass_current)
 
     def window(self, up_drive, low_drive, vsg):
         """Gate current of the pull-up and pull-down, each from its own comparator's input."""
@@ -119,17 +142,26 @@ class Regulator:
         vsg = self.vin - gate
         return self.ota_gate(self.beta * vout, vsg) + self.window(up_drive, low_drive, vsg)
 
-    def output_current(self, vout, gate, sink_drive, load):
-        return self.pass_current(self.vin - gate, self.vin - vout) - load - vout / self.rdiv - self.mn(sink_drive)
+    def output_current(self, vout, gate, sink_drive, floor, load):
+        pass_current = self.pass_current(self.vin - gate, self.vin - vout)
+        return pass_current - load - vout / self.rdiv - self.mn(sink_drive) - floor
 
     # STATIC SOLUTION
 
+    def floor_static(self, vout, gate, copy):
+        """The floor's sink where it has settled, with the pass device at this gate and VOUT."""
+        return self.floor_target(self.pass_current(self.vin - gate, self.vin - vout), copy)
+
     def gate_for(self, vout, load, copy_guess=None):
-        """Gate voltage at which the pass device carries the load, the divider and MN."""
+        """Gate voltage at which the pass device carries the load, the divider, MN and the floor.
+
+        The floor's sink never rises with the pass current, so the surplus still rises with it
+        and has one root.
+        """
 
         def excess(gate):
             copy = self.ota_copy(self.beta * vout, self.vin - gate) if copy_guess is None else copy_guess
-            return self.output_current(vout, gate, copy, load)
+            return self.output_current(vout, gate, copy, self.floor_static(vout, gate, copy), load)
 
         low, high = max(self.vin - 1.6, 0.0), self.vin
         if excess(low) < 0:
@@ -156,7 +188,7 @@ class Regulator:
         return (target - state) / tau
 
     def derivatives(self, time, state, load):
-        vout, gate, zero_node, up_drive, sink_drive, low_drive = state
+        vout, gate, zero_node, up_drive, sink_drive, low_drive, floor = state
         vsg = self.vin - gate
         cgd = self.cgd(vsg)
         cgs = self.cgg(vsg) - cgd
@@ -174,9 +206,17 @@ class Regulator:
         currents = np.array([
             self.gate_current(vout, gate, up_drive, low_drive) - rz_current,
             rz_current,
-            self.output_current(vout, gate, sink_drive, load(time)),
+            self.output_current(vout, gate, sink_drive, floor, load(time)),
         ])
         dgate, dzero, dvout = np.linalg.solve(matrix, currents)
+
+        # PASS-CURRENT FLOOR
+        # A first-order lag towards its law, with the floor's own slow pole. While MN's gate
+        # is on the preset drives it to its clamp, with the preset's own short time constant.
+        if self.preset(sink_drive):
+            dfloor = (self.floor_clamp - floor) / self.floor_preset
+        else:
+            dfloor = (self.floor_law(self.pass_current(vsg, self.vin - vout)) - floor) / self.floor_lag
 
         # TRTE INPUT
         copy = self.ota_copy(self.beta * vout, vsg) + self.cft * dvout
@@ -187,17 +227,18 @@ class Regulator:
             self.lag(up_drive, copy, "up_on", "up_off", True),
             self.lag(sink_drive, copy, "sink_on", "sink_off", True),
             self.lag(low_drive, copy, "down_on", "down_off", False),
+            dfloor,
         ]
 
     def transient(self, load, stop, initial_load=None, step=5e-9, state=None):
         """States from the static point at initial_load, or from the given state, to stop."""
         if state is None:
             vout, gate, copy = self.static(initial_load)
-            state = [vout, gate, gate, copy, copy, copy]
-        times = np.arange(0.0, stop + step / 2, step)
+            state = [vout, gate, gate, copy, copy, copy, self.floor_static(vout, gate, copy)]
+        times = np.linspace(0.0, stop, round(stop / step) + 1)
         solution = solve_ivp(
             self.derivatives, (0.0, stop), state, method="LSODA", t_eval=times,
-            args=(load,), rtol=1e-6, atol=[1e-7, 1e-7, 1e-7, 1e-12, 1e-12, 1e-12], max_step=50e-9,
+            args=(load,), rtol=1e-6, atol=[1e-7, 1e-7, 1e-7, 1e-12, 1e-12, 1e-12, 1e-12], max_step=50e-9,
         )
         if not solution.success:
             raise ModelError(f"the transient failed: {solution.message}")
@@ -228,6 +269,21 @@ def pulse(parameters, vin, light, heavy, edge=1e-6, sink=True, hold=20e-6, settl
     release = lead + edge + hold
     load = ramp_load([(0.0, light), (lead, heavy), (release, light)], edge)
     time, states = regulator.transient(load, release + edge + settle, light)
+    return time, states[0], np.array([load(t) for t in time])
+
+
+def release_zero(parameters, vin, first=1e-3, second=10e-3, edge=1e-6, observed=100e-6, held=30e-6, lead=5e-6):
+    """VOUT through the load of the release-to-no-load bench from its first release on.
+
+    From the static point at first: released to no load, observed there, stepped up to second,
+    held, released to no load and observed again, every edge of the given length. Each stay
+    at no load lasts one edge longer than observed, so that the sampled record holds all of it.
+    """
+    regulator = Regulator(parameters, vin)
+    up = lead + edge + observed + edge
+    release = up + edge + held
+    load = ramp_load([(0.0, first), (lead, 0.0), (up, second), (release, 0.0)], edge)
+    time, states = regulator.transient(load, release + edge + observed + edge, first)
     return time, states[0], np.array([load(t) for t in time])
 
 

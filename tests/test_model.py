@@ -8,14 +8,18 @@ import numpy as np
 import pytest
 
 from model import parameters
-from model.regulator import ModelError, Regulator, Table1, Table2, first_order_time, ramp_load
+from model.regulator import FIRING, ModelError, Regulator, Table1, Table2, first_order_time, ramp_load
 
 VIN = 1.8
 COUT = 100e-12
+FLOOR_OFF = {"gain": 1.0, "threshold": 1e-15, "clamp": 1e-15, "lag": 1e-6, "preset": 1e-8}
 
 
-def synthetic(pass_conductance=0.0, sink=0.0, copy=1e-6):
-    """A parameter set whose regulator reduces to Cout with a linear pass device and a fixed sink."""
+def synthetic(pass_conductance=0.0, sink=0.0, copy=1e-6, floor=FLOOR_OFF):
+    """A parameter set whose regulator reduces to Cout with a linear pass device and a fixed sink.
+
+    The pass-current floor is off unless another floor is given.
+    """
     vsg = [0.0, 0.8, 1.6]
     vsd = [0.0, 1.0, 2.1]
     vfb = [0.7, 1.0, 1.3]
@@ -45,6 +49,7 @@ def synthetic(pass_conductance=0.0, sink=0.0, copy=1e-6):
             "sink": [[sink] * 3 for _ in vins],
         },
         "delays": {name: 100e-9 for name in parameters.SCALARS["delays"]},
+        "floor": dict(floor),
     }
 
 
@@ -59,7 +64,7 @@ def written(tmp_path, values):
 def test_constant_sink_discharges_the_capacitor_linearly(tmp_path):
     values = parameters.load(written(tmp_path, synthetic(sink=100e-6)))
     regulator = Regulator(values, VIN)
-    state = [1.5, 1.0, 1.0, 1e-6, 1e-6, 1e-6]
+    state = [1.5, 1.0, 1.0, 1e-6, 1e-6, 1e-6, 0.0]
     time, states = regulator.transient(lambda t: 0.0, 1e-6, state=state)
 
     # 100 uA into 100 pF is 1 V/us
@@ -70,7 +75,7 @@ def test_constant_sink_discharges_the_capacitor_linearly(tmp_path):
 def test_without_sink_the_capacitor_holds(tmp_path):
     values = parameters.load(written(tmp_path, synthetic(sink=100e-6)))
     regulator = Regulator(values, VIN, sink=False)
-    time, states = regulator.transient(lambda t: 0.0, 1e-6, state=[1.5, 1.0, 1.0, 1e-6, 1e-6, 1e-6])
+    time, states = regulator.transient(lambda t: 0.0, 1e-6, state=[1.5, 1.0, 1.0, 1e-6, 1e-6, 1e-6, 0.0])
     assert states[0][-1] == pytest.approx(1.5, abs=1e-3)
 
 
@@ -79,7 +84,7 @@ def test_first_order_recovery_has_the_known_time_constant(tmp_path):
     tau = COUT / conductance
     values = parameters.load(written(tmp_path, synthetic(pass_conductance=conductance)))
     regulator = Regulator(values, VIN)
-    time, states = regulator.transient(lambda t: 0.0, 10 * tau, state=[1.0, 1.0, 1.0, 1e-6, 1e-6, 1e-6])
+    time, states = regulator.transient(lambda t: 0.0, 10 * tau, state=[1.0, 1.0, 1.0, 1e-6, 1e-6, 1e-6, 0.0])
     vout = states[0]
 
     expected = VIN - (VIN - 1.0) * np.exp(-time / tau)
@@ -88,6 +93,77 @@ def test_first_order_recovery_has_the_known_time_constant(tmp_path):
     # Time to come within 1% of the 0.8 V step: tau ln(100)
     outside = np.flatnonzero(np.abs(vout - VIN) > 0.01 * (VIN - 1.0))
     assert time[outside[-1] + 1] == pytest.approx(tau * math.log(100), rel=0.05)
+
+
+# PASS-CURRENT FLOOR
+# K = 6, I_T = 8 uA and a 10 uA clamp: the sink fades from its clamp at 8 - 10/6 uA of pass
+# current to nothing at 8 uA.
+FLOOR = {"gain": 6.0, "threshold": 8e-6, "clamp": 10e-6, "lag": 1e-6, "preset": 10e-9}
+
+
+def test_floor_law_has_its_threshold_gain_and_clamp(tmp_path):
+    regulator = Regulator(parameters.load(written(tmp_path, synthetic(floor=FLOOR))), VIN)
+    assert regulator.floor_law(8e-6) == 0.0
+    assert regulator.floor_law(20e-6) == 0.0
+    assert regulator.floor_law(7.5e-6) == pytest.approx(3e-6)
+    assert regulator.floor_law(7e-6) == pytest.approx(6e-6)
+    assert regulator.floor_law(8e-6 - 10e-6 / 6) == pytest.approx(10e-6)
+    assert regulator.floor_law(0.0) == pytest.approx(10e-6)
+
+
+def test_no_load_point_is_where_the_pass_current_carries_the_floor(tmp_path):
+    # Pass current 10 uA per volt of VSG, whatever VSD: I_pass = K (I_T - I_pass) at no load.
+    values = synthetic(floor=FLOOR)
+    values["pass"]["current"] = [[10e-6 * vsg] * 3 for vsg in values["pass"]["vsg"]]
+    regulator = Regulator(parameters.load(written(tmp_path, values)), VIN)
+    gate = regulator.gate_for(1.2, 0.0)
+    assert (VIN - gate) * 10e-6 == pytest.approx(6 * 8e-6 / 7, rel=1e-6)
+    assert regulator.floor_static(1.2, gate, 1e-6) == pytest.approx(6 * 8e-6 / 7, rel=1e-6)
+
+
+def floor_run(tmp_path, sink, start):
+    """The floor's sink over 3 us from start, with 60 uA in the pass device, above I_T, and
+    with MN carrying sink. A 1 uF output barely moves in that time."""
+    values = synthetic(pass_conductance=1e-4, sink=sink, floor=FLOOR)
+    values["passives"]["cout"] = 1e-6
+    regulator = Regulator(parameters.load(written(tmp_path, values)), VIN)
+    time, states = regulator.transient(lambda t: 0.0, 3e-6, state=[1.2, 1.0, 1.0, 1e-6, 1e-6, 1e-6, start])
+    return time, states[6]
+
+
+def test_floor_decays_from_its_clamp_with_its_lag(tmp_path):
+    time, floor = floor_run(tmp_path, 0.0, 10e-6)
+    expected = 10e-6 * np.exp(-time / FLOOR["lag"])
+    assert np.max(np.abs(floor - expected)) < 0.01 * 10e-6
+
+
+def test_preset_takes_the_floor_to_its_clamp_at_once(tmp_path):
+    # MN above its firing current: the sink goes to its clamp in a few preset time
+    # constants, though the pass current is above the threshold.
+    time, floor = floor_run(tmp_path, 10 * FIRING, 0.0)
+    assert floor[np.searchsorted(time, FLOOR["preset"])] == pytest.approx(10e-6 * (1 - math.exp(-1)), rel=0.01)
+    assert floor[np.searchsorted(time, 0.1e-6)] == pytest.approx(10e-6, rel=1e-3)
+    assert floor[-1] == pytest.approx(10e-6, rel=1e-6)
+
+    # MN just below it: no preset, and the sink stays off.
+    time, floor = floor_run(tmp_path, 0.5 * FIRING, 0.0)
+    assert np.max(np.abs(floor)) < 1e-12
+
+
+def test_without_sink_there_is_no_preset(tmp_path):
+    values = synthetic(pass_conductance=1e-4, sink=100e-6, floor=FLOOR)
+    values["passives"]["cout"] = 1e-6
+    regulator = Regulator(parameters.load(written(tmp_path, values)), VIN, sink=False)
+    assert not regulator.preset(1e-6)
+    assert regulator.floor_target(60e-6, 1e-6) == 0.0
+
+
+def test_pole_of_a_first_order_response():
+    frequency = np.logspace(1, 7, 121)
+    magnitude = 5 / np.sqrt(1 + (frequency / 1.4e3) ** 2)
+    assert parameters.pole(frequency, magnitude) == pytest.approx(1.4e3, rel=0.01)
+    with pytest.raises(ModelError):
+        parameters.pole(frequency, np.full(frequency.size, 5.0))
 
 
 def test_first_order_time_inverts_a_lag():
@@ -140,7 +216,8 @@ def test_garbled_parameter_file_fails(tmp_path):
         parameters.load(path)
 
 
-@pytest.mark.parametrize("damage", ["missing_group", "missing_scalar", "bad_shape", "not_finite", "negative_cap", "falling_grid"])
+@pytest.mark.parametrize("damage", ["missing_group", "missing_scalar", "bad_shape", "not_finite", "negative_cap", "falling_grid",
+                                    "missing_floor", "negative_floor_lag"])
 def test_damaged_parameter_file_fails(tmp_path, damage):
     values = synthetic()
     if damage == "missing_group":
@@ -155,6 +232,10 @@ def test_damaged_parameter_file_fails(tmp_path, damage):
         values["passives"]["cc"] = -1e-12
     elif damage == "falling_grid":
         values["ota"]["vfb"] = [1.3, 1.0, 0.7]
+    elif damage == "missing_floor":
+        del values["floor"]
+    elif damage == "negative_floor_lag":
+        values["floor"]["lag"] = -1e-6
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(values))
     with pytest.raises(parameters.ParameterError):

@@ -8,6 +8,10 @@ Vsg vin gate {vsg}
 Vout vout 0 1.25
 Vmn vout sink 0
 Xtrte vin 0 sink gate trte_in nbias pbias disable mng fs_trte
+* In the regulator MN's gate also drives the floor's preset, so fs_floor hangs on mng here
+* too. Its sink goes to a source of its own, and its tap is left to the floor alone.
+Xfloor vin 0 floor tap mng nbias pbias disable fs_floor
+Vfloor floor 0 1.25
 
 .control
 set num_threads=1
