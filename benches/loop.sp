@@ -29,13 +29,14 @@ Iload vout 0 {iload}
 
 * CONVERGENCE
 * At ss_cold, VIN 1.6 V and 10 mA the operating point failed (gmin and source stepping) with
-* fs_limit's pull-up in place, although a DC sweep of the load reaches the same point. A
-* 1 TOhm shunt on every node lets Newton iteration converge and is far above any node's
+* fs_limit's pull-up in place, although a DC sweep of the load reaches the same point. With
+* the pass-current floor the sparse solver's pivots gave NaN on the floor's nA nodes at no
+* load. With KLU every shunt from 100 GOhm to 1 TOhm still missed three to seven of the 56
+* points of the rows, a different few for each value, and some converged on false points
+* near VOUT 0.6 to 0.9 V that break KCL, which the check on VOUT below rejects. 500 GOhm
+* finds every point of the specification's rows. The shunt is far above any node's
 * impedance in the band of the loop.
-.options rshunt=1e12
-* With the pass-current floor the operating point at no load and VIN 3.3 V failed in gmin
-* stepping, source stepping and the transient fallback alike with the sparse solver, whose
-* pivots gave NaN on the floor's nA nodes; KLU found it at every corner and load.
+.options rshunt=5e11
 .options klu
 
 * PROBE

@@ -16,12 +16,12 @@ Ren en_source en 1k
 Xreg vin 0 vout vref ibias en funnel_sink
 
 * LOAD
-* 1 mA ramps in after start-up and is released at 150 us. After 100 us at no load the load
+* 1 mA ramps in at 100 us, after the slowest start-up, and is released at 150 us. After 100 us at no load the load
 * steps up to 10 mA, which is released at 282 us, and 100 us at no load follow. Every edge
 * takes 1 us. With no minimum load, only the pass-current floor holds the pass device's
 * current after each release.
 Vload vout load 0
-Iload load 0 pwl(0 0 10u 0 11u 1m 150u 1m 151u 0 251u 0 252u 10m 282u 10m 283u 0)
+Iload load 0 pwl(0 0 100u 0 101u 1m 150u 1m 151u 0 251u 0 252u 10m 282u 10m 283u 0)
 
 .save v(vout) i(vload)
 

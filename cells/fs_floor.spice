@@ -1,10 +1,11 @@
 .subckt fs_floor vin vss vout tap mng nbias pbias disable
 
 * THRESHOLD
-* tap carries a thousandth of the pass current (one unit of fs_limit's sense mirror). The
-* threshold source meets it at a pass current near 7 uA, and whatever it gives beyond the
-* tap flows in the floor diode.
-XMT tap pbias vin vin sg13_hv_pmos w=0.55u l=8u ng=1 as=0.19p ad=0.19p ps=1.78u pd=1.78u    ; W/L 1/16 of the pbias unit, 35 nA
+* tap carries 1/200 of the pass current (five units of fs_limit's sense mirror). The
+* threshold source meets it at a pass current I_T near 8 uA, and whatever it gives beyond
+* the tap flows in the floor diode. At 10 uA of load the tap takes about 12 nA more than
+* XMT gives, so leakage and offsets of a few nA leave the floor off.
+XMT tap pbias vin vin sg13_hv_pmos w=0.6u l=8u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u    ; about 40 nA, I_T 7.9 to 8.4 uA over the corners
 
 * SINK
 * The floor diode is a stack of sixteen units of the sink's finger length, so that the
@@ -25,20 +26,27 @@ XMD13 stack12 tap stack13 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2
 XMD14 stack13 tap stack14 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMD1
 XMD15 stack14 tap stack15 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMD1
 XMD16 stack15 tap vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMD1
-XMS clamp tap vss vss sg13_hv_nmos w=375u l=1u ng=15 as=73.9p ad=71.3p ps=395.9u pd=380u    ; 6000 floor diodes, K = 6
-* XCF sets the floor's pole. The floor diode carries about 5 nA at no load, and K times the
-* pole must stay well under the main loop's crossover near 140 kHz.
-XCF tap vss cap_cmim w=73.5u l=73.5u    ; 4 pF, pole near 4 kHz, K times it near 25 kHz
-XMC vout nbias clamp vss sg13_hv_nmos w=120u l=2u ng=12 as=24.4p ad=22.8p ps=138.1u pd=127.8u    ; clamp at 120 nbias units, about 12 uA, cascode below it
+XMS clamp tap vss vss sg13_hv_nmos w=375u l=1u ng=15 as=73.9p ad=71.3p ps=395.9u pd=380u    ; 6000 floor diodes, K 5.2 to 6.9 (30 nominal, the 1 um stack units conduct more than their share at nA)
+* XCF sets the floor's pole. The floor diode carries about 1 nA at no load, and K times the
+* pole must stay well under the main loop's crossover near 140 kHz. With 4 pF the no-load
+* phase margin at ff_hot was 45.1 deg, with 8 pF 46.7 deg.
+XCF tap vss cap_cmim w=73.5u l=73.5u    ; 8 pF
+* XMC's gate is filtered from nbias. The preset swings clamp by several hundred mV within
+* a microsecond, and through XMC's gate capacitance that kicked nbias down by 15 mV for 1 us,
+* which sped up every release of the regulator by a quarter.
+XRG nbias clamp_gate vss rhigh w=0.5u l=368u b=0    ; 1 MOhm
+XCG clamp_gate vss cap_cmim w=52u l=52u    ; 4 pF, the kick stays on this node, tau 4 us
+XMC vout clamp_gate clamp vss sg13_hv_nmos w=120u l=2u ng=12 as=24.4p ad=22.8p ps=138.1u pd=127.8u    ; clamp at 120 nbias units, 10.1 to 10.9 uA, cascode on the drain side because a source-side clamp degenerated K
 
 * FAST-ON PRESET
 * The slow floor needs tens of us to turn on after a release, and the unloaded loop starts
 * its cycle at once. MN's gate, which fires in every fast release, is mirrored here onto
-* the floor diode and drives the sink to its clamp. At rest mng sits at vss and the preset
-* draws nothing.
-XMPN preset mng vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.9p ad=3.4p ps=12.9u pd=13.36u    ; wide, so that the few hundred mV on mng in a small release give microamperes
-XMPD preset preset vin vin sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; preset diode
-XMPO tap preset vin vin sg13_hv_pmos w=10u l=1u ng=2 as=1.9p ad=3.4p ps=12.9u pd=13.36u    ; 1:5 into the floor diode, so that it charges XCF within a microsecond
+* the floor diode and drives the sink to its clamp, and XCF holds it there until the pass
+* current has risen past I_T. At rest mng sits at vss and the preset draws nothing. Its
+* leakage into tap is taken by XMF at any load above I_T.
+XMPN preset mng vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; wide enough that the few hundred mV on mng in a small release give a microampere, small beside MN on its gate
+XMPD preset preset vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; preset diode
+XMPO tap preset vin vin sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u    ; 1:20 into the floor diode, so that XCF is charged within a microsecond
 
 * DISABLE HOLDS
 XMHP enable disable vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; local inverter, least rated size

@@ -19,6 +19,11 @@ drawn regulator (C1, C2, C7, C9) wait for its layout and stand in ``signoff/pend
 The drawn core was reviewed once more by reading every cell, bench and document and with
 benches of the reviewer's own at the four corners (cases D1 to D7).
 
+The plan for the pass-current floor that replaces the minimum load, and for the exit from
+dropout, was read by one more reviewer, by hand estimate (cases F1 to F5). The floor of F1,
+F2 and F5 is built. The hold of the soft start (F3, F4) is not, and stands in
+``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 10 30 20
@@ -282,10 +287,47 @@ benches of the reviewer's own at the four corners (cases D1 to D7).
      - With no load beyond the divider VOUT ran in a relaxation cycle of about 25 us, 124 to
        215 mV peak to peak, because the loop has no phase margin below a few uA.
      - serious
-     - A 200 kOhm minimum load in fs_softstart, about 6 uA at tt, which costs as much ground current.
+     - A 200 kOhm minimum load in fs_softstart, about 6 uA at tt, which cost as much ground
+       current. The pass-current floor of F1 and F2 has since taken its place.
      - ``no_load_vout`` and ``no_load_ripple`` at every corner, ``ground_current``
    * - D7
      - The block diagrams gave the soft start 1.5 pF where fs_softstart holds 4 pF.
      - minor
      - The diagrams say 4 pF.
      - a reading of the block diagrams in the README and the datasheet
+   * - F1
+     - No load, every corner. A floor of gain 1 to 3 with I_T near 6 uA leaves 3.3 to 4.7 uA
+       on the pass device and 33 to 42 deg of phase margin, and the relaxation cycle returns.
+     - serious
+     - fs_floor sinks K (I_T - I_pass) below I_T, with K of 5.2 to 6.9 and I_T of 7.9 to
+       8.4 uA over the corners, clamped at 10.1 to 10.9 uA. At no load the pass current is
+       7.1 to 7.6 uA.
+     - ``no_load_phase_margin`` and ``no_load_gain_margin`` at no load, 2 uA and 5 uA,
+       ``no_load_ripple``, ``ground_current_*``, ``floor_sink_light_load*``, ``floor_*`` on
+       the block bench
+   * - F2
+     - Release from 10 mA to no load. The unloaded loop starts to cycle at once, while the
+       slow floor takes 17 to 100 us to turn on.
+     - serious
+     - MN's gate is mirrored 1:20 onto the floor diode and presets the sink to its clamp within
+       about 0.15 us. XCF holds it there until the pass current has passed I_T. The clamp
+       device's gate is filtered from nbias, so the preset does not kick the bias.
+     - ``release_to_no_load``, ``no_load_tail`` and ``undershoot_from_no_load`` at every
+       corner, ``floor_preset`` on the block bench, the planted fault ``floor_preset_off``
+   * - F3
+     - A soft-start hold of a few nA cannot hold the filter, which is fed through 2 MOhm.
+     - serious
+     - Not built (the hold of the soft start).
+     - ``vin_ramp_rates`` and ``short_removal_restart`` (pending)
+   * - F4
+     - A hold near vfb + 50 mV would park the OTA on the window's low threshold in limit.
+     - serious
+     - Not built, as F3.
+     - ``heavy_limit_cycle`` and ``short_limit_cycle`` stand for the circuit without the hold
+   * - F5
+     - Without the minimum load the disabled operating point of a seed at ss_cold and VIN
+       3.3 V, and the tied-enable run, may be lost again.
+     - serious
+     - No resistor took its place. The floor's nodes sit at a rail while disabled.
+     - ``disabled_nodes_mismatch`` (16 seeds at ss_cold, VIN 3.3 V), ``disabled_*`` and
+       ``tied_enable_*`` at every corner, the static rows over 16 seeds

@@ -739,3 +739,72 @@ failing runs converge in about 2 s each, and a run that converged without it mov
 0.005 mA (ff_hot, VIN 3.3 V, seed 5, ngspice run by hand on the deck that signoff wrote).
 The 128 runs then read 19.2 to 26.5 mA (``signoff sim signoff/funnel_sink.toml limit_op
 --corner tt,ss_cold,ss_hot,ff_hot -j 8``).
+
+A one-unit tap for the pass-current floor
+-----------------------------------------
+
+The floor first read the pass current through one unit of fs_limit's sense mirror, about
+7 nA at its threshold, into a floor diode of 1/6000 of the sink. The block bench gave a
+gain of about 1 where 6 was meant, because the narrow diode units in weak inversion conduct
+far more than their W/L share at nA. The tap now takes all five units (1/200 of the pass
+current, about 40 nA at the threshold), and the block bench gives K of 5.2 to 6.9 at the
+corners (``signoff sim signoff/funnel_sink.toml floor_block``).
+
+The clamp at first sat on the sink's source. Its cascode then degenerated the sink at every
+current and cut the gain by a further half. The clamp device now sits on the drain side.
+
+The floor's own loop and the no-load phase margin
+-------------------------------------------------
+
+With no capacitor on the floor diode, K times the floor's pole came near the main loop's
+crossover, and the no-load phase margin was 30.5 to 47.5 deg over the corners at VIN 1.8
+and 3.3 V. XCF (4 pF) took the worst corner to 45.1 deg (ff_hot), 8 pF to 46.7 deg and
+16 pF to 47.7 deg. The rest of the loss was the lower pass current at no load, so the
+threshold source was widened by a tenth and then a further tenth (I_T from about 7 to
+about 8 uA), which gave 51.1 deg at ff_hot with 8 pF (``signoff sim
+signoff/funnel_sink.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.8,3.3 --at
+iload=0,2u,5u``). A wider and longer threshold device (2.4 um by 32 um) did not narrow
+the threshold's spread over 16 seeds (0.67 against 0.76 uA at tt) and lowered its mean to
+7.2 uA, so it was not kept.
+
+A weak preset left the release to no load slow
+----------------------------------------------
+
+The first preset copied MN's gate one to one into a single unit device. In a release from
+1 mA to no load MN's gate rises only to 0.6 to 0.75 V, the preset charged the floor diode to
+0.38 V, where the sink is a few tens of nA, and VOUT drifted down on the divider alone:
+22.4 us at tt. The preset's input device is now five units wide and its mirror 1:20, which
+charges XCF within about 0.15 us. A preset of half that strength gave 7.8 us at ss_hot, and
+no preset left VOUT unsettled after 45 us (runs by hand on the deck of the release bench).
+
+The preset kicked the bias
+--------------------------
+
+With XMC's gate on nbias, the preset's swing of the clamp node coupled through XMC's gate
+capacitance and pulled nbias down by about 15 mV for 1 us in every release. The
+specification's release at tt fell from 1.62 to 1.38 us, which the model cannot follow, and
+its error rose to 44%. XMC's gate is now fed through 1 MOhm with 4 pF to vss. The release at
+tt is 1.75 us and the model's error 13.1% (``signoff sim signoff/funnel_sink.toml model
+--corner tt``). The preset's input device first had ten units, whose gate load on MN's gate
+slowed MN's turn-off in the model's edge deck, and the error was 15.4%. With five units and a
+1:20 mirror it is 13.1%.
+
+A 1 mA load before start-up
+---------------------------
+
+The first release bench switched 1 mA on at 11 us, before the slowest start-up had ended.
+At ss_cold the current source pulled VOUT to about -0.7 V, the regulator never started, and
+the release read 0 us. The load now ramps in at 100 us, and the measure asks for VOUT to be
+settled before each release.
+
+No operating point at no load and VIN 3.3 V
+-------------------------------------------
+
+With the floor in place the loop bench's operating point failed at no load and VIN 3.3 V:
+gmin stepping, source stepping and the transient fallback all stopped, the sparse solver
+with NaN on the floor's nodes. KLU with a 100 GOhm shunt on every node found 53 of the 56
+points of the loop rows. Other settings found other subsets (1 TOhm 49, 300 GOhm 53 others,
+a tighter voltage tolerance 52) and some converged on false points near VOUT 0.85 V, which
+the bench rejects. A transient from a VIN step does not serve either, because at t = 0 the
+charge of the capacitors to vin stops it. The three points at tt, VIN 3.3 V (no load, 2 uA,
+5 uA) stay open.

@@ -2,7 +2,7 @@
 
 funnel-sink is a capless low-dropout regulator for an always-on 1.2 V domain on IHP SG13G2.
 It runs from VIN 1.6 to 3.3 V, delivers 10 uA to 10 mA into 100 pF of on-chip MIM
-capacitance and draws just under 16 uA of ground current, 6 uA of it in a minimum load. A PMOS pass device answers a load step
+capacitance and draws under 10 uA of ground current at 10 uA of load. A PMOS pass device answers a load step
 quickly, but with a light load left after a release only that load would pull VOUT back
 down. A Transient Recovery Time Enhancement (TRTE) path makes the output push-pull during
 such an overshoot: it compares a copy of the error amplifier's feedback-side current with
@@ -50,12 +50,13 @@ only connects them.
 | block | contents | view in sign-off |
 |---|---|---|
 | fs_bias | enable buffer, nbias and pbias rails, ready detector | schematic with wire loads |
-| fs_softstart | reference filter emptied while disabled, VIN ramp compensation, VOUT discharge while disabled, minimum load | schematic with wire loads |
+| fs_softstart | reference filter emptied while disabled, VIN ramp compensation, VOUT discharge while disabled | schematic with wire loads |
 | fs_ota | five-transistor OTA, copy device, gate pull-up while disabled | drawn, extracted |
 | fs_trte | copy mirror, window comparators, MN, gate pull-up and pull-down, VIN edge boost, holds | drawn, extracted |
 | fs_comp | Miller Cc with rppd Rz, Cff_g, Cff_t | drawn, extracted |
 | fs_pass | 3 mm PMOS pass device and its sense finger | schematic with wire loads |
-| fs_limit | sense drain servo, 20 uA threshold, gate pull-up of gain 22 | schematic |
+| fs_limit | sense drain servo, 20 uA threshold, gate pull-up of gain 22, tap of the sensed current to the floor | schematic |
+| fs_floor | pass-current floor: threshold, sink of gain K with its clamp, fast-on preset from MN's gate | schematic with wire loads |
 | fs_divider | six rhigh units | schematic with wire loads |
 | fs_cout | 101 pF of cap_cmim | schematic with wire loads |
 
@@ -81,9 +82,18 @@ and the window's low side pull the gate down with 24 uA, so the limit settles at
 1000 (20 uA + 24 uA / 22), about 21 mA. When the servo cannot hold the sense drain at VOUT
 (in a short) the finger reads low, so the limit errs high.
 
-With no load beyond the divider the loop has no phase margin, so a 200 kOhm rhigh resistor
-in fs_softstart keeps about 6 uA on the pass device at all times. It is the largest part of
-the ground current.
+With no load beyond the divider the loop has no phase margin below a few uA of pass
+current, and VOUT would run in a relaxation cycle. A pass-current floor in fs_floor keeps the
+pass device's current up only where it is needed. fs_limit's sense mirror passes the whole
+sensed current (1/200 of the pass current) to a tap, which meets a threshold of about 40 nA,
+so the floor sinks K (I_T - I_pass) from VOUT below I_T, with I_T of 7.9 to 8.4 uA and K of
+5.2 to 6.9 over the corners, clamped at 10.1 to 10.9 uA. At no load the pass current settles
+near 7.2 uA, and at 10 uA of load the floor is off. An 8 pF capacitor puts the floor's own
+pole near 1.4 kHz, well under the main loop's crossover. The slow floor would take tens of
+us to turn on after a release to no load, so MN's gate, which rises in every fast release,
+is mirrored onto the floor diode and presets the sink to its clamp. The clamp device's gate
+is filtered from nbias, because the preset's swing would otherwise kick the bias of every
+block.
 
 The benches are plain ngspice decks in `benches/`, and `measure/` computes recovery,
 excursion, dropout, loop margins and the static figures from the raw files that the decks
