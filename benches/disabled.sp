@@ -27,7 +27,7 @@ Xfloor vin 0 vout tap mng nbias pbias disable fs_floor
 Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
 
-.save v(vin) v(vout) i(vin) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.hs) v(xtrte.lo) v(xtrte.mng)
+.save v(vin) v(vout) i(vin) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.hs) v(xtrte.lo) v(mng)
 .save i(vmn) v(sense) v(xlimit.hold) v(xlimit.mirror) v(xlimit.leg) v(xlimit.excess) v(xlimit.ceiling)
 
 .control
@@ -46,7 +46,7 @@ let hi_gap = vecmax(abs(v(vin)[first,last] - v(xtrte.hi)[first,last]))
 let hs_gap = vecmax(abs(v(vin)[first,last] - v(xtrte.hs)[first,last]))
 let lo_gap = vecmax(abs(v(xtrte.lo)[first,last]))
 let in_gap = vecmax(abs(v(trte_in)[first,last]))
-let mng_gap = vecmax(abs(v(xtrte.mng)[first,last]))
+let mng_gap = vecmax(abs(v(mng)[first,last]))
 let excess_gap = vecmax(abs(v(vin)[first,last] - v(xlimit.excess)[first,last]))
 let ceiling_gap = vecmax(abs(v(vin)[first,last] - v(xlimit.ceiling)[first,last]))
 let sense_gap = vecmax(abs(v(sense)[first,last]))

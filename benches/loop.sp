@@ -31,12 +31,13 @@ Iload vout 0 {iload}
 * At ss_cold, VIN 1.6 V and 10 mA the operating point failed (gmin and source stepping) with
 * fs_limit's pull-up in place, although a DC sweep of the load reaches the same point. With
 * the pass-current floor the sparse solver's pivots gave NaN on the floor's nA nodes at no
-* load. With KLU every shunt from 100 GOhm to 1 TOhm still missed three to seven of the 56
-* points of the rows, a different few for each value, and some converged on false points
-* near VOUT 0.6 to 0.9 V that break KCL, which the check on VOUT below rejects. 500 GOhm
-* finds every point of the specification's rows. The shunt is far above any node's
-* impedance in the band of the loop.
-.options rshunt=5e11
+* load. With KLU every shunt from 100 GOhm to 1 TOhm still missed four to eight of the 56
+* points of the rows, a different few for each value, and some points converged on false
+* solutions (VOUT 0.6 to 0.95 V, or below ground with the substrate diodes on vout carrying
+* part of the load), which the check on VOUT below rejects. 300 GOhm missed the fewest of
+* the specification's points. The shunt is far above any node's impedance in the band of
+* the loop.
+.options rshunt=3e11
 .options klu
 
 * PROBE

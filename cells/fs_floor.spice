@@ -5,7 +5,7 @@
 * threshold source meets it at a pass current I_T near 8 uA, and whatever it gives beyond
 * the tap flows in the floor diode. At 10 uA of load the tap takes about 12 nA more than
 * XMT gives, so leakage and offsets of a few nA leave the floor off.
-XMT tap pbias vin vin sg13_hv_pmos w=0.6u l=8u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u    ; about 40 nA, I_T 7.9 to 8.4 uA over the corners
+XMT tap pbias vin vin sg13_hv_pmos w=0.6u l=8u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u    ; about 40 nA, I_T 7.95 to 8.5 uA over the corners
 
 * SINK
 * The floor diode is a stack of sixteen units of the sink's finger length, so that the
@@ -26,17 +26,15 @@ XMD13 stack12 tap stack13 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2
 XMD14 stack13 tap stack14 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMD1
 XMD15 stack14 tap stack15 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMD1
 XMD16 stack15 tap vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMD1
-XMS clamp tap vss vss sg13_hv_nmos w=375u l=1u ng=15 as=73.9p ad=71.3p ps=395.9u pd=380u    ; 6000 floor diodes, K 5.2 to 6.9 (30 nominal, the 1 um stack units conduct more than their share at nA)
+XMS clamp tap vss vss sg13_hv_nmos w=420u l=1u ng=15 as=82.8p ad=79.9p ps=441u pd=424u    ; 6720 floor diodes, K 5.2 to 6.5 (34 nominal, the 1 um stack units conduct more than their share at nA)
 * XCF sets the floor's pole. The floor diode carries about 1 nA at no load, and K times the
 * pole must stay well under the main loop's crossover near 140 kHz. With 4 pF the no-load
 * phase margin at ff_hot was 45.1 deg, with 8 pF 46.7 deg.
 XCF tap vss cap_cmim w=73.5u l=73.5u    ; 8 pF
-* XMC's gate is filtered from nbias. The preset swings clamp by several hundred mV within
-* a microsecond, and through XMC's gate capacitance that kicked nbias down by 15 mV for 1 us,
-* which sped up every release of the regulator by a quarter.
-XRG nbias clamp_gate vss rhigh w=0.5u l=368u b=0    ; 1 MOhm
-XCG clamp_gate vss cap_cmim w=52u l=52u    ; 4 pF, the kick stays on this node, tau 4 us
-XMC vout clamp_gate clamp vss sg13_hv_nmos w=120u l=2u ng=12 as=24.4p ad=22.8p ps=138.1u pd=127.8u    ; clamp at 120 nbias units, 10.1 to 10.9 uA, cascode on the drain side because a source-side clamp degenerated K
+* The preset swings clamp by a few hundred mV within a microsecond, and through XMC's gate
+* capacitance that kicks nbias. At 2 um XMC kicked it by 15 mV for 1 us, which sped up every
+* release of the regulator by a quarter, so XMC is at 1 um, 40% of the gate area.
+XMC vout nbias clamp vss sg13_hv_nmos w=100u l=1u ng=10 as=20.4p ad=19p ps=115.7u pd=106.5u    ; clamp near 11 uA, 200 nbias units of W/L because the 1 um device carries less, cascode on the drain side because a source-side clamp degenerated K
 
 * FAST-ON PRESET
 * The slow floor needs tens of us to turn on after a release, and the unloaded loop starts

@@ -299,9 +299,9 @@ F2 and F5 is built. The hold of the soft start (F3, F4) is not, and stands in
      - No load, every corner. A floor of gain 1 to 3 with I_T near 6 uA leaves 3.3 to 4.7 uA
        on the pass device and 33 to 42 deg of phase margin, and the relaxation cycle returns.
      - serious
-     - fs_floor sinks K (I_T - I_pass) below I_T, with K of 5.2 to 6.9 and I_T of 7.9 to
-       8.4 uA over the corners, clamped at 10.1 to 10.9 uA. At no load the pass current is
-       7.1 to 7.6 uA.
+     - fs_floor sinks K (I_T - I_pass) below I_T, with K of 5.2 to 6.5 and I_T of 7.95 to
+       8.5 uA over the corners, clamped at 10.3 to 10.9 uA. At no load the pass current is
+       near 7.2 uA.
      - ``no_load_phase_margin`` and ``no_load_gain_margin`` at no load, 2 uA and 5 uA,
        ``no_load_ripple``, ``ground_current_*``, ``floor_sink_light_load*``, ``floor_*`` on
        the block bench
@@ -310,8 +310,8 @@ F2 and F5 is built. The hold of the soft start (F3, F4) is not, and stands in
        slow floor takes 17 to 100 us to turn on.
      - serious
      - MN's gate is mirrored 1:20 onto the floor diode and presets the sink to its clamp within
-       about 0.15 us. XCF holds it there until the pass current has passed I_T. The clamp
-       device's gate is filtered from nbias, so the preset does not kick the bias.
+       about 0.5 us. XCF holds it there until the pass current has passed I_T. The clamp
+       device is short, so the preset kicks the bias little.
      - ``release_to_no_load``, ``no_load_tail`` and ``undershoot_from_no_load`` at every
        corner, ``floor_preset`` on the block bench, the planted fault ``floor_preset_off``
    * - F3

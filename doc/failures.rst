@@ -774,7 +774,7 @@ The first preset copied MN's gate one to one into a single unit device. In a rel
 1 mA to no load MN's gate rises only to 0.6 to 0.75 V, the preset charged the floor diode to
 0.38 V, where the sink is a few tens of nA, and VOUT drifted down on the divider alone:
 22.4 us at tt. The preset's input device is now five units wide and its mirror 1:20, which
-charges XCF within about 0.15 us. A preset of half that strength gave 7.8 us at ss_hot, and
+charges XCF within about 0.5 us. A preset of half that strength gave 7.8 us at ss_hot, and
 no preset left VOUT unsettled after 45 us (runs by hand on the deck of the release bench).
 
 The preset kicked the bias
@@ -783,11 +783,18 @@ The preset kicked the bias
 With XMC's gate on nbias, the preset's swing of the clamp node coupled through XMC's gate
 capacitance and pulled nbias down by about 15 mV for 1 us in every release. The
 specification's release at tt fell from 1.62 to 1.38 us, which the model cannot follow, and
-its error rose to 44%. XMC's gate is now fed through 1 MOhm with 4 pF to vss. The release at
-tt is 1.75 us and the model's error 13.1% (``signoff sim signoff/funnel_sink.toml model
---corner tt``). The preset's input device first had ten units, whose gate load on MN's gate
-slowed MN's turn-off in the model's edge deck, and the error was 15.4%. With five units and a
-1:20 mirror it is 13.1%.
+its error rose to 44%. A filter of 1 MOhm and 4 pF on XMC's gate took the release at tt to
+1.75 us and the model's error to 13.1%, but the 4 pF drew its charge from the 100 nA bias at
+enable and held the ready detector back: the tied-enable start-up at ss_cold took 153.6 us.
+The filter was taken out, and XMC is at 1 um instead of 2 um, with 40% of the gate area (the
+1 um device carries less, so it has 200 nbias units of W/L for a clamp near 10.6 uA). The
+model's error is 14.3% and the tied-enable start-up 72.8 us at ss_cold (``signoff sim
+signoff/funnel_sink.toml model --corner tt`` and ``tied_enable``). XMS was widened by an
+eighth at the same time, because the shorter clamp device cut K at ss_cold to 4.7.
+
+The preset's input device first had ten units, whose gate load on MN's gate slowed MN's
+turn-off in the model's edge deck, and the model's error was 15.4%. With five units and a
+1:20 mirror it is within the row.
 
 A 1 mA load before start-up
 ---------------------------
@@ -797,14 +804,19 @@ At ss_cold the current source pulled VOUT to about -0.7 V, the regulator never s
 the release read 0 us. The load now ramps in at 100 us, and the measure asks for VOUT to be
 settled before each release.
 
-No operating point at no load and VIN 3.3 V
--------------------------------------------
+Operating points of the loop bench
+----------------------------------
 
-With the floor in place the loop bench's operating point failed at no load and VIN 3.3 V:
-gmin stepping, source stepping and the transient fallback all stopped, the sparse solver
-with NaN on the floor's nodes. KLU with a 100 GOhm shunt on every node found 53 of the 56
-points of the loop rows. Other settings found other subsets (1 TOhm 49, 300 GOhm 53 others,
-a tighter voltage tolerance 52) and some converged on false points near VOUT 0.85 V, which
-the bench rejects. A transient from a VIN step does not serve either, because at t = 0 the
-charge of the capacitors to vin stops it. The three points at tt, VIN 3.3 V (no load, 2 uA,
-5 uA) stay open.
+With the floor in place the loop bench's operating point failed at some points: gmin
+stepping, source stepping and the transient fallback all stopped, the sparse solver with
+NaN on the floor's nodes. With KLU and shunts on every node from 100 GOhm to 1 TOhm (six
+values tried on the final cells, and the sparse solver with 1 TOhm) each setting missed four
+to eight of the 56 points of the loop rows, a different few for each, and never none of the
+32 points of the specification's rows. Some points converged on false solutions, at VOUT
+0.6 to 0.95 V where KCL does not hold at the soft start's mirror, or below ground, where the
+substrate diodes on vout carry part of the 10 mA current-sink load. The bench rejects both
+by its check on VOUT. Nodesets on vout, vfb and vref_soft did not help, and neither did a
+transient operating point, which with VIN at its full value at t = 0 stops on the charge of
+the capacitors to vin, or a tighter voltage tolerance. The bench uses KLU with 300 GOhm,
+which missed the fewest of the specification's points. The points it misses stand in
+``signoff/pending``.

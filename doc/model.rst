@@ -18,7 +18,7 @@ and VOUT o, charge is conserved at the three nodes:
 
    (Cgs + Cg + Cgd + Cff) dg/dt - (Cgd + Cff) do/dt = Iota(vfb, VSG) + Iwin(up, low, VSG) - (g - z)/Rz
    Cc dz/dt - Cc do/dt = (g - z)/Rz
-   (Cout + Cgd + Cff + Cc + Cft) do/dt - (Cgd + Cff) dg/dt - Cc dz/dt = Ipass(VSG, VSD) - Iload - o/Rdiv - Imn(sink)
+   (Cout + Cgd + Cff + Cc + Cft) do/dt - (Cgd + Cff) dg/dt - Cc dz/dt = Ipass(VSG, VSD) - Iload - o/Rdiv - Imn(sink) - Ifloor
 
 with vfb = beta o. The TRTE input is the OTA's copy plus the charge that Cff_t injects,
 Iin = Icopy(vfb, VSG) + Cft do/dt. Each comparator follows it through a first-order lag,
@@ -26,6 +26,11 @@ d(up)/dt = (Iin - up)/tau, with its own time constant for turning on and for tur
 The window's gate current is split at the middle of the window, so the pull-up sees only
 the high comparator's input and the pull-down only the low one's. MN's current is the
 sink comparator's input through the MN law of fs_trte.
+
+The pass-current floor is one more state. It follows its law through the floor's own pole,
+d(Ifloor)/dt = (min(max(K (I_T - Ipass), 0), Iclamp) - Ifloor)/tau_floor, and while MN
+carries more than 1 uA its preset drives it to the clamp with the preset's short time
+constant instead.
 
 Parameters
 ----------
@@ -52,11 +57,17 @@ back, and stops with an error if any run fails.
      - fs_bias, fs_trte
      - window gate current and Imn over Iin 0 to 4 uA and VSG, at the same VIN
    * - trte_edges.sp
-     - fs_bias, fs_trte
+     - fs_bias, fs_trte, fs_floor on MN's gate
      - half-way times of MN, the pull-up and the pull-down after steps of Iin, hence the six lags
    * - passives.sp
      - fs_comp, fs_cout, fs_divider
      - Cc, Cff_g and Rz (10 kHz and 100 MHz), Cft, the gate's parasitic capacitance, Cout, Rdiv, beta
+   * - benches/blocks/fs_floor.sp
+     - fs_bias, fs_pass, fs_limit, fs_floor
+     - K, I_T and the clamp from the floor's sweep, and the preset's time to 90% of the clamp, read by the floor's measure
+   * - floor_pole.sp
+     - fs_bias, fs_pass, fs_limit, fs_floor
+     - tau_floor, from the floor's sink over the pass current in a small-signal run at the no-load point
 
 The bench then runs the step bench of the locked rows (benches/step.sp, 10 uA to 10 mA and
 back with 1 us edges) on the same netlist, reads both waveforms with the step measure of

@@ -166,7 +166,12 @@ def test_trte_loop_bench_wiring_matches_top_level_with_the_sense():
 # vout pin; the static measure takes i(vfloor) as the sink, positive out of vout.
 
 
-@pytest.mark.parametrize("name", ["static.sp", "step.sp"])
+def test_ground_curve_bench_wiring_matches_top_level_with_the_floor_sense():
+    text = bench_text("ground_curve.sp")
+    assert bench("ground_curve.sp") == expected_with(text, FLOOR_SENSE)
+
+
+@pytest.mark.parametrize("name", ["static.sp", "step.sp", "ground_curve.sp"])
 def test_floor_sense_sits_between_vout_and_the_floor(name):
     text = bench_text(name)
     assert zero_volt_sources(text)["vfloor"] == ("vout", "floor")
@@ -208,7 +213,7 @@ MACRO_BENCHES = [
     "dropout.sp", "limit.sp", "limit_op.sp", "limit_short.sp", "line.sp", "no_load.sp", "noise.sp", "psrr.sp",
     "release_zero.sp", "tied_enable.sp", "vin_ramp.sp",
 ]
-LEAF_BENCHES = ["loop.sp", "static.sp", "disabled.sp", "step.sp", "trte_loop.sp"]
+LEAF_BENCHES = ["loop.sp", "static.sp", "disabled.sp", "step.sp", "trte_loop.sp", "ground_curve.sp"]
 
 
 def test_every_bench_is_checked():

@@ -31,7 +31,9 @@ XDUT vin 0 floor tap mng nbias pbias disable fs_floor
 Vfloor vout floor 0
 
 .control
-dc vsg 0 0.7 0.5m
+* The sweep runs down from the pass device fully on, because at VSG 0 the first operating
+* point was found once with the floor off, a point that breaks KCL at the floor diode.
+dc vsg 0.7 0 -0.5m
 write floor_block.raw i(vpass) i(vfloor) v(tap)
 destroy all
 

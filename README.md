@@ -86,13 +86,13 @@ With no load beyond the divider the loop has no phase margin below a few uA of p
 current, and VOUT would run in a relaxation cycle. A pass-current floor in fs_floor keeps the
 pass device's current up only where it is needed. fs_limit's sense mirror passes the whole
 sensed current (1/200 of the pass current) to a tap, which meets a threshold of about 40 nA,
-so the floor sinks K (I_T - I_pass) from VOUT below I_T, with I_T of 7.9 to 8.4 uA and K of
-5.2 to 6.9 over the corners, clamped at 10.1 to 10.9 uA. At no load the pass current settles
+so the floor sinks K (I_T - I_pass) from VOUT below I_T, with I_T of 7.95 to 8.5 uA and K of
+5.2 to 6.5 over the corners, clamped at 10.3 to 10.9 uA. At no load the pass current settles
 near 7.2 uA, and at 10 uA of load the floor is off. An 8 pF capacitor puts the floor's own
 pole near 1.4 kHz, well under the main loop's crossover. The slow floor would take tens of
 us to turn on after a release to no load, so MN's gate, which rises in every fast release,
-is mirrored onto the floor diode and presets the sink to its clamp. The clamp device's gate
-is filtered from nbias, because the preset's swing would otherwise kick the bias of every
+is mirrored onto the floor diode and presets the sink to its clamp. The clamp device is
+short, because through its gate capacitance the preset's swing kicks the bias of every
 block.
 
 The benches are plain ngspice decks in `benches/`, and `measure/` computes recovery,
