@@ -14,13 +14,14 @@ Features
 
 - 1.2 V from VIN 1.6 to 3.3 V, 10 uA to 10 mA, with no trim
 - 100 pF of cap_cmim on chip (fs_cout holds 101 pF), no external capacitor
-- Ground current under 16 uA at 10 uA load
+- Ground current under 10 uA at 10 uA load at tt
 - Release recovery within 5 us for a 10 mA to 10 uA step with 1 us edges
 - TRTE window at 0.5 and 1.5 times the balanced copy current, off at every static load
 - VIN edge boost, which moves the pass gate with VIN during fast line steps
 - Reference soft start, so VOUT approaches 1.2 V from below
 - Output current limit near 21 mA, held into a short of 0.1 Ohm
-- Stable with no load, through a 200 kOhm minimum load inside the macro
+- Stable with no load, through a pass-current floor that sinks only while the pass current
+  is below about 8 uA, and off at 10 uA of load
 - Enable pin referred to VIN, every internal node held at a rail while disabled
 - sg13_hv MOS, rhigh, rppd and cap_cmim only, every device with a gate swing to VIN at its
   rated length
@@ -45,6 +46,7 @@ Block diagram
                                          └── fs_comp: Cc + Rz, Cff_g, Cff_t ◄┤
                                                                              │
                         vfb ◄── fs_divider (six rhigh units) ◄───────────────┤
+         fs_limit tap, MN's gate ──► fs_floor (sink below I_T) ◄─────────────┤
                                 fs_cout (101 pF of cap_cmim) ◄───────────────┘
 
 .. list-table::
@@ -391,18 +393,24 @@ revision ff12a57. Every open row stands in signoff's pending list of the project
   against 1.236 V. On ramps of 160 and 320 us the soft start ends while VIN still holds the
   loop in dropout. Ramps of 100 us peak at 1.2171 V at worst.
 - Start-up from en takes up to 82.1 us (ss_cold, VIN 3.3 V, 10 mA).
-- The model's release recovery is within 4.4% of the transistors at tt in the same run.
-  The model leaves out the 6 uA of minimum load, and the model grid in the model notes,
-  from an earlier revision, found it 17 to 37% slow at ss_hot and ff_hot.
-- The mean of rise and release recovery reached 2.50 us at ss_hot against the 2 us
+- The model's release recovery is within 14.3% of the transistors at tt in the same run.
+  The model grid in the model notes, from an earlier revision, found it 17 to 37% slow at
+  ss_hot and ff_hot.
+- The mean of rise and release recovery reached 2.47 us at ss_hot against the 2 us
   stretch row.
-- The ground current meets its 16 uA row by 0.13 uA, because 6 uA of it flows in the
-  minimum load. At 10 mA the sensed current (50 uA) and its two copies in fs_limit add
-  about 70 uA, and the ground current is 79 to 85 uA at ss_cold and VIN 3.3 V over 16 seeds
-  (``signoff sim signoff/funnel_sink.toml static --corner ss_cold --at vdd=3.3``).
+- The pass-current floor's sink at 10 uA of load reached 257.6 nA (ss_cold, VIN 3.3 V, one
+  of 16 seeds) against 50 nA, because the floor's threshold spreads by about 0.8 uA over
+  mismatch. It then adds to the ground current, which over 16 seeds at ff_hot and VIN 3.0 V
+  is 9.57 to 11.49 uA.
+- Without the minimum load ngspice loses the disabled operating point of two seeds at
+  ss_cold and VIN 3.3 V, so five static runs, one no-load run, one current-limit run and two
+  disabled runs of the CI run have no value, and the loop bench misses one point of the
+  specification's rows and five of the no-load rows.
+- At 10 mA the sensed current (50 uA) and its two copies in fs_limit add about 70 uA to the
+  ground current, which reaches 84.4 uA over the static runs.
 - On removal of a short VOUT recovers through the loop rather than through a new soft
-  start, with up to 136.7 mV of overshoot.
-- fs_bias, fs_softstart, fs_pass, fs_limit, fs_divider and fs_cout have no layout. Their
+  start, with up to 149.7 mV of overshoot.
+- fs_bias, fs_softstart, fs_pass, fs_limit, fs_floor, fs_divider and fs_cout have no layout. Their
   wiring is an estimate, which matters most for the pass device and the output capacitor.
 - Small-signal supply rejection falls to close to 0 dB above the loop's crossover. The
   psrr bench of the same run printed 0.27 dB at 1 MHz at tt. Large VIN steps are caught by

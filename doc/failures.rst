@@ -820,3 +820,16 @@ transient operating point, which with VIN at its full value at t = 0 stops on th
 the capacitors to vin, or a tighter voltage tolerance. The bench uses KLU with 300 GOhm,
 which missed the fewest of the specification's points. The points it misses stand in
 ``signoff/pending``.
+
+Two measures that could not judge their faults
+-----------------------------------------------
+
+In the CI run of b185d90 the planted fault floor_preset_off left VOUT outside its band at
+the end of every 100 us at no load, and the release measure then gave no value instead of a
+miss, so the fault counted as not caught. The measure now gives the time from the peak to
+the end of the window as a lower bound, which on that run's records reads 59.7 to 100.0 us
+at the four corners. In the same run the model's fit stopped at ss_cold, because it asked
+the floor's downward block sweep for a pass current that rises at every point, which the
+pA of leakage near VSG 0 do not. The fit now sorts the sweep by pass current, and
+``signoff sim signoff/funnel_sink.toml model --corner ss_cold`` reads a high threshold of
+1.496 and a recovery error of 5.4%. The whole CI was not run again after these two fixes.

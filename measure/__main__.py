@@ -118,7 +118,10 @@ def floor_block(arguments):
 
 def release_zero(arguments):
     raw = Raw(signoff_path(arguments.raw, "release_zero.raw"))
-    return release_zero_figures(raw.vector("time"), raw.vector(arguments.vout), raw.vector(arguments.load)), []
+    figures, notes = release_zero_figures(raw.vector("time"), raw.vector(arguments.vout), raw.vector(arguments.load))
+    for note in notes:
+        print(f"measure release_zero: note: {note}", file=sys.stderr)
+    return figures, []
 
 
 def ground_curve(arguments):

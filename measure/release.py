@@ -39,6 +39,7 @@ def release_zero_figures(t, vout, load):
         raise MeasureError("time runs backwards")
     edges = load_edges(t, load)
     figures = {}
+    notes = []
     final = None
     for index, (start, end, before, after) in enumerate(edges):
         following = edges[index + 1][0] if index + 1 < len(edges) else t[-1]
@@ -58,7 +59,13 @@ def release_zero_figures(t, vout, load):
             times, values = window(t, vout, stop - TAIL, stop)
             final = np.trapezoid(values, times) / TAIL
             time_peak, _ = extreme(t, vout, start, stop, np.argmax)
-            settled = band_entry(t, vout, time_peak, stop, final)
+            # A VOUT still outside the band at the end of its 100 us gets the time from the
+            # peak to that end, a lower bound of at least 80 us, so it is always a miss.
+            try:
+                settled = band_entry(t, vout, time_peak, stop, final)
+            except MeasureError as error:
+                settled = stop
+                notes.append(f"release_{name}_us: {error}; the figure is a lower bound")
             figures[f"release_{name}_us"] = (settled - time_peak) * 1e6
             figures[f"tail_{name}_mv"] = (values.max() - values.min()) * 1e3
         elif before <= ZERO and after > ZERO and final is not None:
@@ -72,4 +79,4 @@ def release_zero_figures(t, vout, load):
         raise MeasureError("no step up from no load after a release")
     figures["release_zero_us"] = max(releases)
     figures["tail_zero_mv"] = max(tails)
-    return figures
+    return figures, notes

@@ -31,7 +31,10 @@ def model_step(values, vin, sink=True):
 def model_release_zero(values, vin):
     """The release-to-no-load bench's load on the model, read by that bench's measure."""
     time, vout, load = release_zero(values, vin)
-    return release_zero_figures(time, vout, load), time, vout, load
+    figures, notes = release_zero_figures(time, vout, load)
+    for note in notes:
+        print(f"model release_zero: note: {note}", file=sys.stderr)
+    return figures, time, vout, load
 
 
 def bench(arguments):

@@ -129,11 +129,10 @@ def floor(simulator, vdd):
     clamp = law["clamp_ua"] * 1e-6
     timing = preset_figures(preset["time"], preset["sink"], preset["mng"], clamp)
 
-    if sweep["pass"][0] > sweep["pass"][-1]:
-        sweep = {name: values[::-1] for name, values in sweep.items()}
-    if np.any(np.diff(sweep["pass"]) < 0):
-        raise ModelError("the floor bench's pass current is not monotonic along its sweep")
-    vsg = float(np.interp(law["no_load_pass_ua"] * 1e-6, sweep["pass"], sweep["vsg"]))
+    # Near VSG 0 the pass current is a few pA of leakage that need not be monotonic, so the
+    # no-load point is looked up in the sweep sorted by pass current.
+    order = np.argsort(sweep["pass"], kind="stable")
+    vsg = float(np.interp(law["no_load_pass_ua"] * 1e-6, sweep["pass"][order], sweep["vsg"][order]))
     frequency, response = blocks.floor_pole(simulator, vdd, vsg)
     return {
         "gain": float(law["gain"]),

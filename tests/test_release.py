@@ -23,7 +23,7 @@ def measure(folder):
     code, printed, diagnostics = run_measure("release_zero", signoff_dir=folder)
     assert code == 0, diagnostics
     raw = Raw(folder / "release_zero.raw")
-    figures = release_zero_figures(raw.vector("time"), raw.vector("v(vout)"), raw.vector("i(vload)"))
+    figures, _ = release_zero_figures(raw.vector("time"), raw.vector("v(vout)"), raw.vector("i(vload)"))
     assert printed == pytest.approx(figures, rel=1e-5, abs=1e-6)
     assert printed.keys() == FIGURES
     return printed

@@ -32,6 +32,7 @@ recovery time enhancement, fabricated in a 0.5 um CMOS process.
                                       └── fs_comp: Cc + Rz, Cff_g, Cff_t ◄┤
                                                                           │
                      vfb ◄── fs_divider (six rhigh units) ◄───────────────┤
+      fs_limit tap, MN's gate ──► fs_floor (sink below I_T) ◄─────────────┤
                              fs_cout (101 pF of cap_cmim) ◄───────────────┘
 ```
 
@@ -145,58 +146,73 @@ devices move the undershoot at tt by 0.4 mV only, which points to the added wiri
 ## Results
 
 Every figure below was printed by one CI run (`bash .ci/run` on a clean clone of revision
-ff12a57 with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
+b185d90 with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
 ss_hot, ff_hot) and the conditions of its row. In `signoff run signoff/funnel_sink.toml`
 fs_ota, fs_trte and fs_comp are simulated from their extracted layouts (capacitance only),
-and fs_bias, fs_softstart, fs_pass, fs_limit, fs_divider and fs_cout from their schematics
-with estimated wire loads. signoff's own table calls such rows "met on the schematic",
-because those six blocks have no layout.
+and fs_bias, fs_softstart, fs_pass, fs_limit, fs_floor, fs_divider and fs_cout from their
+schematics with estimated wire loads. signoff's own table calls such rows "met on the
+schematic", because those seven blocks have no layout. That run did not end green: the rows
+that lost points to ngspice's operating point, and the floor's sink at light load, stand
+in `signoff/pending` with their figures, and the model's fit at ss_cold was mended after it
+(see the design failures).
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
-| ground current, 10 uA, VIN 3.0 V | <= 16 uA | 15.87 uA | tt | static |
+| ground current, 10 uA, VIN 3.0 V | <= 16 uA | 9.79 uA | tt | static |
 | dropout at 10 mA | <= 250 mV | 177.1 mV | ss_hot | dropout |
-| phase margin, 10 uA to 10 mA | >= 45 deg | 73.4 deg | ss_hot, 10 uA, VIN 3.3 V | loop |
-| gain margin, 10 uA to 10 mA | >= 8 dB | 21.7 dB | ss_cold, 10 uA, VIN 3.3 V | loop |
-| release recovery, VIN 1.8 V | <= 5 us | 2.44 us | ss_hot | step |
-| release recovery at tt | <= 5 us | 1.64 us | tt | step |
-| undershoot, VIN 1.8 V | <= 350 mV | 312.0 mV | ss_hot | step |
-| overshoot, VIN 1.8 V | <= 350 mV | 189.3 mV | ss_hot | step |
-| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1851 to 1.2075 V | all | static |
-| MN current at rest, 16 seeds | <= 10 nA | 0.073 nA | ff_hot | static |
-| start-up from en, 16 seeds | <= 100 us | 82.1 us | ss_cold, VIN 3.3 V, 10 mA | static |
-| model against transistors | <= 15% | 4.4% | tt | model |
-| mean recovery (stretch) | <= 2 us | 2.50 us (2.16 at tt), missed | ss_hot | step |
+| phase margin, 10 uA to 10 mA | >= 45 deg | 63.1 deg at 31 of 32 points, one not measured (pending) | ff_hot, 10 uA, VIN 3.3 V | loop |
+| gain margin, 10 uA to 10 mA | >= 8 dB | 20.4 dB at 31 of 32 points, one not measured (pending) | ss_hot, 10 uA, VIN 3.3 V | loop |
+| release recovery, VIN 1.8 V | <= 5 us | 2.50 us | ss_hot | step |
+| release recovery at tt | <= 5 us | 1.71 us | tt | step |
+| undershoot, VIN 1.8 V | <= 350 mV | 331.3 mV | ss_hot | step |
+| overshoot, VIN 1.8 V | <= 350 mV | 200.6 mV | ss_hot | step |
+| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1879 to 1.2139 V at 399 of 404 runs (pending) | all | static |
+| MN current at rest, 16 seeds | <= 10 nA | 0.074 nA at 399 of 404 runs | ff_hot | static |
+| start-up from en, 16 seeds | <= 100 us | 82.1 us at 399 of 404 runs | ss_cold, VIN 3.3 V | static |
+| model against transistors | <= 15% | 14.3% | tt | model |
+| mean recovery (stretch) | <= 2 us | 2.47 us, missed | ss_hot | step |
 | DC PSRR at 1 mA (stretch) | >= 40 dB | 60.9 dB | ss_hot | psrr |
 
-The ground current holds 6 uA of minimum load, so it meets its row by 0.13 uA. fs_limit
-draws under 0.01 uA of it: with fs_limit replaced by a short from sense to vout the same run
-reads 15.865 uA (`signoff sim signoff/funnel_sink.toml static --corner tt --at vdd=3.0 --at
-iload=10u --samples 0` on such a copy). The project
-adds rows of its own on line steps, start-up, the TRTE path, the OTA, the enable logic, the
-unloaded output and the current limit.
+The five static runs without a value are seeds 4 and 5 at ss_cold and VIN 3.3 V, whose
+disabled operating point ngspice no longer finds without the minimum load (design review
+F5). The project adds rows of its own on the pass-current floor, line steps, start-up, the
+TRTE path, the OTA, the enable logic, the unloaded output and the current limit.
 
 | row | limit | worst figure | bench |
 |---|---|---|---|
-| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2075 V | static |
-| VOUT fall between en and 1.164 V, 16 seeds | <= 10 mV | 317.9 mV (ff_hot, 10 uA, VIN 3.3 V), missed | static |
-| no load, VOUT, 16 seeds | 1.164 to 1.236 V | 1.1901 to 1.2080 V | no_load |
-| no load, VOUT peak to peak, 16 seeds | <= 2 mV | 0.049 mV | no_load |
-| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 268.9 mV (ss_hot) | line |
-| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 320.9 mV (ss_hot) | line |
-| line step, rise 10 us after the fall | <= 350 mV | 268.7 mV (ss_hot) | line |
-| line step recoveries to 1% | <= 5 us | 3.51 us (fall, ss_hot) | line |
-| model's high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.492 to 1.504 | model |
+| ground current at tt, 10 uA, VIN 3.0 V | <= 10 uA | 9.79 uA | static |
+| ground current over the corners | <= 12 uA | 10.55 uA (ff_hot) | static |
+| ground current at ff_hot, 16 seeds | <= 12 uA | 9.57 to 11.49 uA | static |
+| floor's sink at 10 uA, 16 seeds, VIN 1.6 and 3.3 V | <= 50 nA | 257.6 nA (ss_cold, VIN 3.3 V), missed | static |
+| floor's sink at 10 uA, ff_hot, 16 seeds, VIN 3.0 V | <= 50 nA | 18.8 nA | static |
+| no-load phase margin, no load, 2 uA and 5 uA | >= 45 deg | 51.4 deg at 19 of 24 points (ff_hot, no load, VIN 1.8 V) | loop |
+| no-load gain margin, the same points | >= 8 dB | 17.1 dB at 19 of 24 points | loop |
+| release from 10 mA and 1 mA to no load, VIN 1.8 V | <= 5 us | 3.32 us (ss_hot) | release_zero |
+| VOUT peak to peak over the last 20 us at no load | <= 2 mV | 0.094 mV | release_zero |
+| undershoot of the step from no load to 10 mA | <= 350 mV | 346.5 mV (ss_hot) | release_zero |
+| floor's gain K | >= 5 | 5.15 to 6.53 | floor_block |
+| floor's threshold I_T | 6.5 to 9.5 uA | 7.95 to 8.48 uA | floor_block |
+| floor's clamp | 9 to 14 uA | 10.31 to 10.92 uA | floor_block |
+| floor's preset to 90% of the clamp | <= 2 us | 0.43 to 0.61 us | floor_block |
+| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2141 V at 399 of 404 runs | static |
+| VOUT fall between en and 1.164 V, 16 seeds | <= 10 mV | 375.6 mV, missed | static |
+| no load, VOUT, 16 seeds | 1.164 to 1.236 V | 1.1925 to 1.2143 V at 127 of 128 runs | no_load |
+| no load, VOUT peak to peak, 16 seeds | <= 2 mV | 0.053 mV at 127 of 128 runs | no_load |
+| line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 263.1 mV (ss_hot) | line |
+| line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 325.1 mV (ss_hot) | line |
+| line step, rise 10 us after the fall | <= 350 mV | 263.0 mV (ss_hot) | line |
+| line step recoveries to 1% | <= 5 us | 3.50 us (rise after the fall, ss_hot) | line |
+| model's high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.504 at tt; not measured at ss_cold in that run, 1.496 after the fit was mended | model |
 | en tied to vin, VIN ramped in 100 us, VOUT peak | <= 1.236 V | 1.2171 V (ff_hot) | vin_ramp |
 | the same, VIN ramped in 10 us to 1 ms | <= 1.236 V | 1.2504 V (ff_hot, 160 us), missed | vin_ramp |
-| TRTE forced on, phase margin | >= 45 deg | 66.3 deg | trte_loop |
-| TRTE forced on, gain margin | >= 8 dB | 9.3 dB | trte_loop |
-| TRTE forced on, VOUT ripple | <= 2 mV | 0.0051 mV | trte_loop |
-| release recovery at VIN 1.6 and 3.3 V | <= 5 us | 2.51 us | step |
-| overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 193.4 mV | step |
-| undershoot at VIN 1.6 and 3.3 V | <= 350 mV | 312.7 mV | step |
-| release recovery at tt, 16 seeds | <= 5 us | 0.89 to 2.27 us | step |
-| release recovery at ss_hot, 16 seeds | <= 5 us | 1.68 to 3.08 us | step |
+| TRTE forced on, phase margin | >= 45 deg | 65.6 deg | trte_loop |
+| TRTE forced on, gain margin | >= 8 dB | 8.50 dB | trte_loop |
+| TRTE forced on, VOUT ripple | <= 2 mV | 0.0046 mV | trte_loop |
+| release recovery at VIN 1.6 and 3.3 V | <= 5 us | 2.54 us | step |
+| overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 203.7 mV | step |
+| undershoot at VIN 1.6 and 3.3 V | <= 350 mV | 332.3 mV | step |
+| release recovery at tt, 16 seeds | <= 5 us | 0.68 to 2.01 us | step |
+| release recovery at ss_hot, 16 seeds | <= 5 us | 1.11 to 2.80 us | step |
 | high threshold, multiple of the balanced copy, 16 seeds | 1.2 to 1.8 | 1.342 to 1.694 | trte_block |
 | low threshold, multiple of the balanced copy, 16 seeds | 0.4 to 0.6 | 0.438 to 0.564 | trte_block |
 | MN peak current, whatever VIN, 16 seeds | <= 600 uA | 251 uA | trte_block |
@@ -208,13 +224,13 @@ unloaded output and the current limit.
 | disabled, VIN current at 3.3 V | <= 1000 nA | 45 nA | disabled |
 | disabled, MN current | <= 10 nA | under 0.001 nA | disabled |
 | disabled, held nodes off their rail | <= 100 mV | under 0.001 mV | disabled |
-| en tied to vin, VOUT before the bias | <= 100 mV | 234.3 mV (ss_hot), missed | tied_enable |
-| en tied to vin, start-up after the bias | <= 100 us | 71.7 us | tied_enable |
-| current limit where VOUT has fallen 10%, VIN 1.6 and 3.3 V | 15 to 30 mA | 20.93 to 21.82 mA | limit |
-| current into 1 Ohm, VIN 1.6 and 3.3 V, 16 seeds | 15 to 30 mA | 19.23 to 26.45 mA | limit_op |
+| en tied to vin, VOUT before the bias | <= 100 mV | 239.0 mV (ss_hot), missed | tied_enable |
+| en tied to vin, start-up after the bias | <= 100 us | 72.8 us | tied_enable |
+| current limit where VOUT has fallen 10%, VIN 1.6 and 3.3 V | 15 to 30 mA | 20.94 to 21.82 mA at 7 of 8 runs | limit |
+| current into 1 Ohm, VIN 1.6 and 3.3 V, 16 seeds | 15 to 30 mA | 18.21 to 27.16 mA | limit_op |
 | current into 1 Ohm, VIN 3.3 V | <= 30 mA | 22.87 mA (ff_hot) | limit_op |
-| overshoot on removal of a 0.1 Ohm short | <= 350 mV | 136.7 mV (ff_hot, VIN 3.3 V) | limit_short |
-| recovery to 1% after the short | <= 10 us | 4.05 us (ss_hot, VIN 3.3 V) | limit_short |
+| overshoot on removal of a 0.1 Ohm short | <= 350 mV | 149.7 mV (ff_hot, VIN 3.3 V) | limit_short |
+| recovery to 1% after the short | <= 10 us | 4.81 us (ss_cold, VIN 3.3 V) | limit_short |
 | VOUT peak to peak in limit, short and 40 Ohm | <= 2 mV | under 0.001 mV | limit_short |
 | pull-up gain of fs_limit | >= 20 | 21.2 (ss_cold) | limit_block |
 | limit budget N (I_threshold + 24 uA / G) | 15 to 30 mA | 20.20 to 21.56 mA | limit_block |
@@ -233,8 +249,9 @@ with a factor of two in hand. The current limit at each corner, where VOUT has f
 | ss_hot | 21.02 mA | 20.93 mA | 21.79 mA |
 | ff_hot | 21.33 mA | 21.76 mA | 22.87 mA |
 
-With no load beyond the divider and the minimum load, the regulator draws 11.3 to 20.8 uA
-from VIN over the corners, both VIN and the 16 seeds (no_load bench).
+With no load beyond the divider, the regulator draws 12.3 to 19.0 uA from VIN over the
+corners, both VIN and 16 seeds (127 of the 128 no_load runs; the floor then sinks about
+7 uA of it).
 
 `signoff run signoff/core.toml` judges the three drawn cells alone on their extracted
 layouts and ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match for each
@@ -247,16 +264,18 @@ cell and the planted layout fault caught.
 | high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.504 to 1.541 |
 | low threshold, multiple of the balanced copy | 0.4 to 0.6 | 0.495 to 0.515 |
 
-`signoff run signoff/funnel_sink.toml` ended SIGNOFF OPEN in the same run: 58 of its 61
-rows met, the three missed rows on the pending list, and three of its four planted circuit
-faults caught, each in a copy of the project:
+`signoff run signoff/funnel_sink.toml` ended SIGNOFF FAIL in the same run. Every row that
+has a value in every run is met but for those on the pending list (the floor's sink at light
+load among them), and the rows that lost runs to ngspice's operating point are now on that
+list too. Each planted circuit fault is run in a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
-| high_threshold | the sink comparator's threshold source at 6 pbias units instead of 3 | release recovery, 4.22 to 6.14 us over the corners, missed at two |
-| high_threshold_model | the same slip | the model's high threshold, 2.987 to 3.025 times the balanced copy |
+| high_threshold | the sink comparator's threshold source at 6 pbias units instead of 3 | release recovery, 7.07 to 26.6 us over the corners |
+| high_threshold_model | the same slip | not judged in that run, because the model's fit failed at ss_cold without the slip too; mended after the run |
 | cascode_on_vout | the threshold leg's cascode gate on vout instead of the sense drain | current into 1 Ohm, 369 to 486 mA |
-| feedforward_cap | the units of Cff_g 10 um wide instead of 30 um | not caught: undershoot 239.7 to 337.4 mV, under the 350 mV row since the minimum load went in (pending) |
+| feedforward_cap | the units of Cff_g 10 um wide instead of 30 um | undershoot, 253.2 to 362.8 mV, missed at two corners: caught again since the minimum load went out |
+| floor_preset_off | the preset's input device with its gate on vss | not judged in that run, because the release measure gave no value for a VOUT that never settles; it now gives a lower bound, and on that run's records reads 59.7 to 100.0 us at the four corners |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
