@@ -4,7 +4,8 @@
 * tap carries 1/200 of the pass current (five units of fs_limit's sense mirror). The
 * threshold source meets it at a pass current I_T near 8 uA, and whatever it gives beyond
 * the tap flows in the floor diode. At 10 uA of load the tap takes about 12 nA more than
-* XMT gives, so leakage and offsets of a few nA leave the floor off.
+* XMT gives at the corners, but over mismatch the threshold spreads by about 0.8 uA, and at
+* tt and ss_cold a few seeds leave the floor sinking up to 258 nA there.
 XMT tap pbias vin vin sg13_hv_pmos w=0.6u l=8u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u    ; about 40 nA, I_T 7.95 to 8.5 uA over the corners
 
 * SINK
@@ -34,7 +35,7 @@ XCF tap vss cap_cmim w=73.5u l=73.5u    ; 8 pF
 * The preset swings clamp by a few hundred mV within a microsecond, and through XMC's gate
 * capacitance that kicks nbias. At 2 um XMC kicked it by 15 mV for 1 us, which sped up every
 * release of the regulator by a quarter, so XMC is at 1 um, 40% of the gate area.
-XMC vout nbias clamp vss sg13_hv_nmos w=100u l=1u ng=10 as=20.4p ad=19p ps=115.7u pd=106.5u    ; clamp near 11 uA, 200 nbias units of W/L because the 1 um device carries less, cascode on the drain side because a source-side clamp degenerated K
+XMC vout nbias clamp vss sg13_hv_nmos w=100u l=1u ng=10 as=20.4p ad=19p ps=115.7u pd=106.5u    ; clamp 10.3 to 10.9 uA, 200 nbias units of W/L because the 1 um device carries less, cascode on the drain side because a source-side clamp degenerated K
 
 * FAST-ON PRESET
 * The slow floor needs tens of us to turn on after a release, and the unloaded loop starts
@@ -43,15 +44,15 @@ XMC vout nbias clamp vss sg13_hv_nmos w=100u l=1u ng=10 as=20.4p ad=19p ps=115.7
 * current has risen past I_T. At rest mng sits at vss and the preset draws nothing. Its
 * leakage into tap is taken by XMF at any load above I_T.
 XMPN preset mng vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; wide enough that the few hundred mV on mng in a small release give a microampere, small beside MN on its gate
-XMPD preset preset vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; preset diode
+XMPD preset preset vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; preset diode, one unit of the 1:20 mirror
 XMPO tap preset vin vin sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u    ; 1:20 into the floor diode, so that XCF is charged within a microsecond
 
 * DISABLE HOLDS
 XMHP enable disable vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; local inverter, least rated size
 XMHN enable disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMHP
-XMHT tap disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; tap to vss
-XMHC clamp disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; clamp to vss
-XMHD preset enable vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; preset to vin
+XMHT tap disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; rated length, holds tap and so the sink off while disabled
+XMHC clamp disable vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; rated length, holds clamp at vss while disabled
+XMHD preset enable vin vin sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; rated length, holds the preset off while disabled
 
 * ESTIMATED WIRE LOADS
 Cexcess tap vss 5f
