@@ -56,24 +56,11 @@ def bench(arguments):
     levels = parameters.thresholds(values, vdd)
     _, _, balanced = regulator.static(1e-3)
 
-    # TRANSISTORS
-    transistor, notes, step_time, step_vout, _ = blocks.transistor_step(simulator)
-    bounded = any(note.startswith("release_us") for note in notes)
-    error = abs(figures["release_us"] - transistor["release_us"]) / transistor["release_us"] * 100
-
     write_waveforms(simulator.directory / "model_step.csv", time, vout, load)
     write_waveforms(simulator.directory / "model_release_zero.csv", zero_time, zero_vout, zero_load)
     print_figure("recovery_us", figures["release_us"])
-    print_figure("transistor_recovery_us", transistor["release_us"])
-    if bounded:
-        print("model: recovery_error_pct is not given, as the transistor release is only a lower bound",
-              file=sys.stderr)
-    else:
-        print_figure("recovery_error_pct", error)
     print_figure("overshoot_mv", figures["overshoot_mv"])
-    print_figure("transistor_overshoot_mv", transistor["overshoot_mv"])
     print_figure("undershoot_mv", figures["undershoot_mv"])
-    print_figure("transistor_undershoot_mv", transistor["undershoot_mv"])
     print_figure("recovery_without_sink_us", without["release_us"])
     print_figure("high_threshold_ratio", levels["sink"] / balanced)
     print_figure("pullup_threshold_ratio", levels["up"] / balanced)
@@ -90,6 +77,26 @@ def bench(arguments):
     for name in ("release_10ma_us", "release_1ma_us", "tail_10ma_mv", "tail_1ma_mv"):
         print_figure(f"zero_{name}", zero[name])
     print_figure("zero_up_mv", zero["up_from_zero_mv"])
+
+    # TRANSISTORS
+    # The same step on the transistors. Where its waveform can't be read (a VOUT that has not
+    # settled before a step), the transistor figures and the model's error are left out, so
+    # the rows that use them have no value and fail, and the figures above still stand.
+    try:
+        transistor, notes = blocks.transistor_step(simulator)[:2]
+    except blocks.UnsettledStep as error:
+        print(f"model: {error}; the transistor figures and recovery_error_pct are not given",
+              file=sys.stderr)
+        return
+    print_figure("transistor_recovery_us", transistor["release_us"])
+    print_figure("transistor_overshoot_mv", transistor["overshoot_mv"])
+    print_figure("transistor_undershoot_mv", transistor["undershoot_mv"])
+    if any(note.startswith("release_us") for note in notes):
+        print("model: recovery_error_pct is not given, as the transistor release is only a lower bound",
+              file=sys.stderr)
+    else:
+        error = abs(figures["release_us"] - transistor["release_us"]) / transistor["release_us"] * 100
+        print_figure("recovery_error_pct", error)
 
 
 GRID_POINTS = (  # VIN, light and heavy load, away from the specification's step
@@ -187,7 +194,7 @@ def main():
     handlers = {"bench": bench, "points": points, "step": step, "release_zero": no_load_release, "static": static, "grid": grid.main}
     try:
         handlers[arguments.command](arguments)
-    except (ModelError, MeasureError, blocks.SimulationError) as error:
+    except (ModelError, MeasureError, blocks.SimulationError, blocks.UnsettledStep) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

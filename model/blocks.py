@@ -25,6 +25,11 @@ PASS_VSD = np.round(np.arange(0.0, 2.1 + 1e-9, 0.02), 6)
 CAP_POINTS = 17  # VSG 0 to 1.6 V in the foreach of pass.sp
 
 
+class UnsettledStep(Exception):
+    """The transistor step ran, but its measure can't read the waveform (for example a VOUT
+    that has not settled before a step): a figure of the circuit, not a failed simulation."""
+
+
 class SimulationError(Exception):
     pass
 
@@ -223,7 +228,7 @@ def transistor_step(simulator, vin=None, light=None, heavy=None, name="step"):
     time, vout, load = time[kept], raw.vector("v(vout)")[kept], raw.vector("i(vload)")[kept]
     figures, failures, notes = step_figures(time, vout, load)
     if failures:
-        raise SimulationError(f"transistor step {name}: " + "; ".join(failures))
+        raise UnsettledStep(f"transistor step {name}: " + "; ".join(failures))
     for note in notes:
         print(f"transistor step {name}: note: {note}", file=sys.stderr)
     return figures, notes, time, vout, load
