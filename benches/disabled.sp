@@ -27,6 +27,11 @@ Xfloor vin 0 vout tap mng nbias pbias disable fs_floor
 Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
 
+* SOLVER
+* With the sparse solver the operating point of two seeds in sixteen at ss_cold, VIN 3.3 V
+* went to NaN in gmin stepping, source stepping and the transient fallback, and KLU finds it.
+.options klu
+
 .save v(vin) v(vout) i(vin) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.hs) v(xtrte.lo) v(mng)
 .save i(vmn) v(sense) v(xlimit.hold) v(xlimit.mirror) v(xlimit.leg) v(xlimit.excess) v(xlimit.ceiling)
 

@@ -19,6 +19,12 @@ Vload vout load 0
 Rload load 0 120
 Irest vout 0 10u
 
+* SOLVER
+* With the sparse solver the disabled operating point of two seeds in sixteen at ss_cold,
+* VIN 3.3 V went to NaN in gmin stepping, source stepping and the transient fallback, and
+* KLU finds it.
+.options klu
+
 .save v(vout) i(vload)
 
 .control

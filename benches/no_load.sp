@@ -15,6 +15,12 @@ Ren en_source en 1k
 * REGULATOR
 Xdut vin 0 vout vref ibias en funnel_sink
 
+* SOLVER
+* With the sparse solver the disabled operating point of two seeds in sixteen at ss_cold,
+* VIN 3.3 V went to NaN in gmin stepping, source stepping and the transient fallback, and
+* KLU finds it.
+.options klu
+
 .save v(vout) v(en) i(vin)
 
 .control

@@ -33,11 +33,21 @@ Xcout vout 0 fs_cout
 Vload vout load 0
 Rload load 0 {1.2/iload}
 
+* SOLVER
+* With the sparse solver the disabled operating point of two seeds in sixteen at ss_cold,
+* VIN 3.3 V went to NaN in gmin stepping, source stepping and the transient fallback, and
+* KLU finds it.
+.options klu
+
 .save v(vout) v(en) i(vin) i(vload)
 .save i(vmn) i(vfloor)
 
+* STEP CONTROL
+* A 1 us maximum step lets the settled stretches go faster, and the truncation error still
+* sets the steps through start-up. At ss_cold, VIN 3.3 V and 10 uA the figures stay within
+* 0.04 us and 0.03 mV of a 100 ns maximum step.
 .control
-tran 100n 300u
+tran 100n 300u 0 1u
 write static.raw
 .endc
 .end

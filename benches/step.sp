@@ -38,8 +38,14 @@ Iload load 0 pwl(0 0 10u 0 11u 10u 130u 10u 131u 10m 151u 10m 152u 10u)
 .save v(vout) i(vload) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.lo)
 .save i(vmn) i(vsense)
 
+* STEP CONTROL
+* The maximum step is 100 ns with a tight truncation tolerance, which still takes steps of a
+* few ns through the edges and recoveries. At tt the figures stay within 0.005 us and 0.03 mV
+* of a 10 ns maximum step, in half the time or less.
+.options trtol=1
+
 .control
-tran 10n 180u 0 10n
+tran 10n 180u 0 100n
 write step.raw
 .endc
 .end

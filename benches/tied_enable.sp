@@ -20,6 +20,12 @@ Xdut vin 0 vout vref ibias en funnel_sink
 Vload vout load 0
 Rload load 0 120k
 
+* SOLVER
+* With the sparse solver the disabled operating point of two seeds in sixteen at ss_cold,
+* VIN 3.3 V went to NaN in gmin stepping, source stepping and the transient fallback, and
+* KLU finds it.
+.options klu
+
 .save v(vin) v(vout) v(xdut.gate) v(xdut.disable) i(vbias_sense)
 
 .control

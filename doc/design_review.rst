@@ -328,6 +328,9 @@ F2 and F5 is built. The hold of the soft start (F3, F4) is not, and stands in
      - Without the minimum load the disabled operating point of a seed at ss_cold and VIN
        3.3 V, and the tied-enable run, may be lost again.
      - serious
-     - No resistor took its place. The floor's nodes sit at a rail while disabled.
+     - No resistor took its place, because XMOD holds vout at vss while disabled. The lost
+       points were the sparse solver's, on stack nodes that only leakage defines at -40 C,
+       and the benches that start disabled use KLU, which finds every seed. The floor's
+       nodes sit at a rail while disabled.
      - ``disabled_nodes_mismatch`` (16 seeds at ss_cold, VIN 3.3 V), ``disabled_*`` and
        ``tied_enable_*`` at every corner, the static rows over 16 seeds

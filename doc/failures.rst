@@ -819,7 +819,12 @@ by its check on VOUT. Nodesets on vout, vfb and vref_soft did not help, and neit
 transient operating point, which with VIN at its full value at t = 0 stops on the charge of
 the capacitors to vin, or a tighter voltage tolerance. The bench uses KLU with 300 GOhm,
 which missed the fewest of the specification's points. The points it misses stand in
-``signoff/pending``.
+``signoff/pending``. KLU with no shunt, which finds the disabled operating points of the
+static benches, found the point at ss_cold, 10 uA and VIN 3.3 V (68.9 deg) but lost four
+others at tt (100 uA at VIN 3.3 V by NaN, no load at VIN 1.8 V on a false solution at VOUT
+0.19 V), and a transient operating point of 400 us from VIN at its full value stopped with
+'timestep too small' at ss_cold, 100 uA and VIN 3.3 V, with or without a ramp of the
+supplies (``signoff sim signoff/funnel_sink.toml loop`` at tt, ss_hot and ss_cold).
 
 Two measures that could not judge their faults
 -----------------------------------------------
@@ -833,3 +838,36 @@ the floor's downward block sweep for a pass current that rises at every point, w
 pA of leakage near VSG 0 do not. The fit now sorts the sweep by pass current, and
 ``signoff sim signoff/funnel_sink.toml model --corner ss_cold`` reads a high threshold of
 1.496 and a recovery error of 5.4%. The whole CI was not run again after these two fixes.
+
+The model's fault went unjudged at ff_hot
+-----------------------------------------
+
+In the CI run of aee20f8 the planted fault high_threshold_model was caught at three corners
+and not judged at ff_hot. There the fault's high threshold leaves the transistor step's VOUT
+moving 215 mV in the microsecond before the up-step, the step measure refused the waveform,
+and the model command stopped with no figures at all, although the threshold ratio comes from
+the block runs alone. The command now prints the model's figures and the fitted ratios first,
+and leaves out only the transistor figures and the model's error when the transistor step
+can't be read, so the rows that use those have no value and fail. With the fault applied to
+a copy, ``signoff sim signoff/funnel_sink.toml model --corner ff_hot`` reads a high
+threshold of 2.99 (row 1.2 to 1.8) and no value for the model's error.
+
+Disabled operating point lost without the minimum load
+-------------------------------------------------------
+
+With XRBL gone, seeds 4 and 5 at ss_cold and VIN 3.3 V lost their disabled operating point
+in the static, no-load, limit and disabled benches: gmin stepping, source stepping and the
+transient fallback all ended with every node at NaN. The same deck converged with a shunt of
+1 TOhm on every node, and comparing its solution with one at 1 POhm shows the nodes that only
+leakage defines while disabled. These are the middle nodes of stacks whose devices are all
+off, and no latch: in fs_bias the NAND's pull-down node and the cascode and leak switches'
+nodes, in fs_ota the tail, and in fs_trte the pull-down, starve and edge nodes. Their values
+do not matter while disabled, and at -40 C their leakage is too small for the sparse solver's
+pivots. KLU finds the operating point of both seeds by dynamic gmin stepping, with no shunt,
+and gives the same figures as before at the other seeds (257.559 nA of floor sink at seed 3
+with either solver). The static, no-load, limit, disabled and tied-enable benches now use
+KLU. No resistor that conducts while disabled was added, because XMOD already holds vout at
+vss while disabled, and the nodes at fault are inside the drawn fs_ota and fs_trte. Runs:
+``signoff sim signoff/funnel_sink.toml disabled --corner ss_cold`` (16 of 16 seeds),
+``static --corner ss_cold --at vdd=3.3`` (48 of 48), ``no_load --corner ss_cold --at
+vdd=3.3`` (16 of 16) and ``limit --corner ss_cold --at vdd=3.3`` (21.81 mA).

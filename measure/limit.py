@@ -82,7 +82,8 @@ def short_figures(t, vout, current, short, heavy):
 
     # REMOVAL
     after = (t >= removal) & (t <= heavy_on)
-    overshoot = max(0.0, vout[after].max() - regulated)
+    highest = vout[after].max()
+    overshoot = max(0.0, highest - regulated)
     recovered = band_entry(t, vout, removal, heavy_on, regulated, BAND)
 
     return {
@@ -91,6 +92,7 @@ def short_figures(t, vout, current, short, heavy):
         "onset_us": duration * 1e6,
         "short_ripple_mv": ripple_mv(t, vout, before_removal),
         "removal_overshoot_mv": overshoot * 1e3,
+        "removal_peak_v": highest,
         "removal_recovery_us": (recovered - before_removal) * 1e6,
         "heavy_ripple_mv": ripple_mv(t, vout, heavy_off),
     }

@@ -19,6 +19,7 @@ def expected_short(deck):
         "onset_us": (0.3e-6 - rise + fall) * 1e6,
         "short_ripple_mv": deck["ripple"] * 1e3,
         "removal_overshoot_mv": deck["over"] * 1e3,
+        "removal_peak_v": deck["vreg"] + deck["over"],
         "removal_recovery_us": recovered * 1e6,
         "heavy_ripple_mv": deck["ripple"] * 1e3,
     }
@@ -30,6 +31,7 @@ TOLERANCE = {
     "onset_us": 0.01,
     "short_ripple_mv": 0.01,
     "removal_overshoot_mv": 0.6,
+    "removal_peak_v": 0.6e-3,
     "removal_recovery_us": 0.08,
     "heavy_ripple_mv": 0.01,
 }
