@@ -4,8 +4,11 @@
 * tap carries 1/200 of the pass current (five units of fs_limit's sense mirror). The
 * threshold source meets it at a pass current I_T near 8 uA, and whatever it gives beyond
 * the tap flows in the floor diode. At 10 uA of load the tap takes about 12 nA more than
-* XMT gives at the corners, but over mismatch the threshold spreads by about 0.8 uA, and at
-* tt and ss_cold a few seeds leave the floor sinking up to 258 nA there.
+* XMT gives at the corners. Over seeds 1 to 16 of the block bench at VIN 3.3 V, I_T spreads
+* by 0.78 uA (sigma) at tt and 0.89 uA at ss_cold. Most of it comes from outside this cell,
+* as runs with mismatch on one group alone show at tt: fs_bias's nbias diode about 0.6 uA,
+* the sense finger 0.4 uA, fs_limit's XMD and XMF 0.34 uA. XMT adds about 0.1 uA, so its
+* size does not set the spread.
 XMT tap pbias vin vin sg13_hv_pmos w=0.6u l=8u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u    ; about 40 nA, I_T 7.95 to 8.5 uA over the corners
 
 * SINK
@@ -29,9 +32,13 @@ XMD15 stack14 tap stack15 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2
 XMD16 stack15 tap vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as XMD1
 XMS clamp tap vss vss sg13_hv_nmos w=420u l=1u ng=15 as=82.8p ad=79.9p ps=441u pd=424u    ; 6720 floor diodes, K 5.2 to 6.5 (34 nominal, the 1 um stack units conduct more than their share at nA)
 * XCF sets the floor's pole. The floor diode carries about 1 nA at no load, and K times the
-* pole must stay well under the main loop's crossover near 140 kHz. With 4 pF the no-load
-* phase margin at ff_hot was 45.1 deg, with 8 pF 46.7 deg.
-XCF tap vss cap_cmim w=73.5u l=73.5u    ; 8 pF
+* pole must stay well under the main loop's crossover near 140 kHz. XCF also sets how fast
+* the sink lets go once the pass current is above I_T, because tap then falls at only
+* (I_pass - I_T)/200 into XCF. With 8 pF a seed whose I_T lay within 1 uA of the pass
+* current still sank 50 to 66 nA at 250 to 300 us after enable at tt (static bench, 10 uA,
+* VIN 3.3 V). At 4 pF the no-load phase margin at ff_hot is 50.2 to 53.3 deg
+* (signoff sim loop --corner ff_hot --at vdd=1.8,3.3 --at iload=0,2u,5u).
+XCF tap vss cap_cmim w=52u l=52u    ; 4 pF, halves the turn-off time of 8 pF
 * The preset swings clamp by a few hundred mV within a microsecond, and through XMC's gate
 * capacitance that kicks nbias. At 2 um XMC kicked it by 15 mV for 1 us, which sped up every
 * release of the regulator by a quarter, so XMC is at 1 um, 40% of the gate area.

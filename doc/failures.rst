@@ -767,6 +767,39 @@ iload=0,2u,5u``). A wider and longer threshold device (2.4 um by 32 um) did not 
 the threshold's spread over 16 seeds (0.67 against 0.76 uA at tt) and lowered its mean to
 7.2 uA, so it was not kept.
 
+The floor's sink at light load over mismatch
+--------------------------------------------
+
+At 10 uA of load the floor sank up to 257.5 nA at ss_cold and VIN 3.3 V (seed 3, static
+bench, mean over its last 50 us) and up to 65.8 nA at tt. These are not settled values.
+The floor is at its clamp through start-up, and once the pass current is above I_T, tap
+falls only at (I_pass - I_T)/200 into XCF, so a seed whose I_T lies within 1 uA of the pass
+current takes hundreds of microseconds to let go. At tt the block bench puts I_T at most
+at 10.0 uA over 16 seeds, where the settled sink at 10.67 uA is under 0.1 nA.
+
+The spread of I_T (sigma 0.78 uA at tt and 0.89 uA at ss_cold, VIN 3.3 V, block bench by
+hand over seeds 1 to 16) was split by runs with mismatch on one group of devices alone:
+fs_bias's nbias diode XMNDIODE 0.63 uA, its XMNPBIAS 0.28 uA, fs_pass's sense finger
+0.39 uA, fs_limit's XMD and XMF 0.34 uA, XMT 0.11 uA and the pbias diode 0.11 uA. Only
+XMT lies in fs_floor, so no size in this cell narrows the spread.
+
+XCF was halved to 4 pF instead, which halves the time the sink takes to let go. At tt the
+sink is now 9.2 nA at worst (``signoff sim signoff/funnel_sink.toml static --corner tt
+--samples 16 --at vdd=3.3 --at iload=10u``), and the no-load phase margin at ff_hot is
+50.2 to 53.3 deg (``loop --corner ff_hot --at vdd=1.8,3.3 --at iload=0,2u,5u``). At
+ss_cold and VIN 1.6 V the sink is 23.7 nA at worst. At ss_cold and VIN 3.3 V four seeds (3, 9, 12, 15) still sink 120 to 156 nA, because there
+I_T lies at the pass current itself. On seed 3 the pass device carries 10.71 uA with
+144 nA sunk at 300 us, and tap still falls by only 0.1 mV/us. The divider draws about
+0.55 uA at wcs resistance, so the pass current at 10 uA of load is lower there than at tt.
+
+Two sizes of fs_bias's nbias diode were tried by hand and not kept. A single 4 um by 8 um
+device is no unit copy of the 1 um by 2 um nbias units and took the ground current at
+ss_cold from 9.25 to 7.71 uA. A stack of 16 units (four in series, four in parallel)
+narrowed sigma at tt to 0.65 uA but raised the nominal I_T from 8.30 to 8.70 uA, and the
+mean at ss_cold, VIN 3.3 V, to 9.93 uA, so more seeds reached the pass current. Narrowing
+the spread needs the nbias reference and XMNPBIAS sized in fs_bias with every nbias
+current kept, and then the sense mirror's XMD and XMF in fs_limit.
+
 A weak preset left the release to no load slow
 ----------------------------------------------
 
