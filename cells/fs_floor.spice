@@ -34,11 +34,9 @@ XMS clamp tap vss vss sg13_hv_nmos w=420u l=1u ng=15 as=82.8p ad=79.9p ps=441u p
 * XCF sets the floor's pole. The floor diode carries about 1 nA at no load, and K times the
 * pole must stay well under the main loop's crossover near 140 kHz. XCF also sets how fast
 * the sink lets go once the pass current is above I_T, because tap then falls at only
-* (I_pass - I_T)/200 into XCF. With 8 pF a seed whose I_T lay within 1 uA of the pass
-* current still sank 50 to 66 nA at 250 to 300 us after enable at tt (static bench, 10 uA,
-* VIN 3.3 V). At 4 pF the no-load phase margin at ff_hot is 50.2 to 53.3 deg
-* (signoff sim loop --corner ff_hot --at vdd=1.8,3.3 --at iload=0,2u,5u).
-XCF tap vss cap_cmim w=52u l=52u    ; 4 pF, halves the turn-off time of 8 pF
+* (I_pass - I_T)/200 into XCF. At 4 pF the sink let go in half the time, but the step from
+* no load to 10 mA undershot by 350.8 mV at ss_hot, so XCF stays at 8 pF.
+XCF tap vss cap_cmim w=73.5u l=73.5u    ; 8 pF
 * The preset swings clamp by a few hundred mV within a microsecond, and through XMC's gate
 * capacitance that kicks nbias. At 2 um XMC kicked it by 15 mV for 1 us, which sped up every
 * release of the regulator by a quarter, so XMC is at 1 um, 40% of the gate area.

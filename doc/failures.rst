@@ -783,7 +783,7 @@ fs_bias's nbias diode XMNDIODE 0.63 uA, its XMNPBIAS 0.28 uA, fs_pass's sense fi
 0.39 uA, fs_limit's XMD and XMF 0.34 uA, XMT 0.11 uA and the pbias diode 0.11 uA. Only
 XMT lies in fs_floor, so no size in this cell narrows the spread.
 
-XCF was halved to 4 pF instead, which halves the time the sink takes to let go. At tt the
+XCF was halved to 4 pF, which halves the time the sink takes to let go. At tt the
 sink is now 9.2 nA at worst (``signoff sim signoff/funnel_sink.toml static --corner tt
 --samples 16 --at vdd=3.3 --at iload=10u``), and the no-load phase margin at ff_hot is
 50.2 to 53.3 deg (``loop --corner ff_hot --at vdd=1.8,3.3 --at iload=0,2u,5u``). At
@@ -791,6 +791,10 @@ ss_cold and VIN 1.6 V the sink is 23.7 nA at worst. At ss_cold and VIN 3.3 V fou
 I_T lies at the pass current itself. On seed 3 the pass device carries 10.71 uA with
 144 nA sunk at 300 us, and tap still falls by only 0.1 mV/us. The divider draws about
 0.55 uA at wcs resistance, so the pass current at 10 uA of load is lower there than at tt.
+The 4 pF were not kept, because the step from no load to 10 mA of the release bench then
+undershot by 350.8 mV at ss_hot against 350 mV, where 8 pF gave 346.5 mV in the CI run of
+b185d90 (``signoff sim signoff/funnel_sink.toml release_zero --corner ss_hot``). XCF is at
+8 pF again.
 
 Two sizes of fs_bias's nbias diode were tried by hand and not kept. A single 4 um by 8 um
 device is no unit copy of the 1 um by 2 um nbias units and took the ground current at
