@@ -908,3 +908,27 @@ vss while disabled, and the nodes at fault are inside the drawn fs_ota and fs_tr
 ``signoff sim signoff/funnel_sink.toml disabled --corner ss_cold`` (16 of 16 seeds),
 ``static --corner ss_cold --at vdd=3.3`` (48 of 48), ``no_load --corner ss_cold --at
 vdd=3.3`` (16 of 16) and ``limit --corner ss_cold --at vdd=3.3`` (21.81 mA).
+
+Hold of the soft start on a slow VIN ramp
+-----------------------------------------
+
+On the 160 us ramp at ff_hot the filter ran only 25 to 62 mV ahead of vfb while VIN held
+the loop in dropout, with the pass gate at its low limit. A hold that keeps vref_soft at
+least 100 mV above vfb therefore never acts there. Hand runs of the vin_ramp deck with
+behavioural holds (160 us ramp, ff_hot) gave:
+
+- a hold to vfb + 100 mV after 10 us of lag: 1.2482 V, against 1.2505 V without a hold;
+- a hold to vfb + 30 mV: 1.2342 V;
+- the filter frozen after 10 us of lag and freed once vfb caught up: 1.2339 V.
+
+In all three the gate was still at its low limit when VIN gave headroom, and VOUT followed
+VIN while the OTA slewed the gate up. A hold on transistors that detected dropout directly
+(a PMOS from vout with its gate on the pass gate, a 9 us timer, and a 0.6 uA pair that
+pulled vref_soft to about 30 mV under vfb) took the 160 us ramp to 1.2105 V and the 320 us
+ramp to 1.2059 V at ff_hot. It was not kept, for two reasons. In sustained dropout it held
+the gate near vout minus a PMOS threshold instead of at its low limit, and the dropout at
+10 mA grew from 177.1 to 197.0 mV at ss_hot and from 142.7 to 182.2 mV at ff_hot
+(``signoff sim signoff/funnel_sink.toml dropout``). And it gave Newton iteration a DC
+state with VOUT near 0.75 V, the gate low and the hold on, which the loop bench's operating
+point found at ss_hot and VIN 1.8 V at no load, 5 uA and 10 uA (``loop --corner ss_hot
+--at vdd=1.8``). A hold must be inert in every DC state.
