@@ -922,13 +922,59 @@ behavioural holds (160 us ramp, ff_hot) gave:
 - the filter frozen after 10 us of lag and freed once vfb caught up: 1.2339 V.
 
 In all three the gate was still at its low limit when VIN gave headroom, and VOUT followed
-VIN while the OTA slewed the gate up. A hold on transistors that detected dropout directly
-(a PMOS from vout with its gate on the pass gate, a 9 us timer, and a 0.6 uA pair that
-pulled vref_soft to about 30 mV under vfb) took the 160 us ramp to 1.2105 V and the 320 us
-ramp to 1.2059 V at ff_hot. It was not kept, for two reasons. In sustained dropout it held
-the gate near vout minus a PMOS threshold instead of at its low limit, and the dropout at
-10 mA grew from 177.1 to 197.0 mV at ss_hot and from 142.7 to 182.2 mV at ff_hot
-(``signoff sim signoff/funnel_sink.toml dropout``). And it gave Newton iteration a DC
-state with VOUT near 0.75 V, the gate low and the hold on, which the loop bench's operating
-point found at ss_hot and VIN 1.8 V at no load, 5 uA and 10 uA (``loop --corner ss_hot
---at vdd=1.8``). A hold must be inert in every DC state.
+VIN while the OTA slewed the gate up. The hold therefore detects dropout directly (XMDP, the
+gate more than a PMOS threshold below vout) and pulls vref_soft to about 30 mV under vfb.
+
+Its first cut acted whenever dropout had lasted 9 us, and was not kept. In sustained
+dropout it held the gate near vout minus a PMOS threshold instead of at its low limit, and
+the dropout at 10 mA grew from 177.1 to 197.0 mV at ss_hot and from 142.7 to 182.2 mV at
+ff_hot (``signoff sim signoff/funnel_sink.toml dropout``). It also gave Newton iteration a
+DC state with VOUT near 0.75 V, the gate low and the hold on, which the loop bench found at
+ss_hot and VIN 1.8 V at no load, 5 uA and 10 uA. A pair of 1:12 in place of 1:4 gave
+213.5 mV of dropout at ss_hot.
+
+The kept hold (fs_hold) acts only while VIN rises. XMRS copies the current of the ramp
+compensation's capacitor XCR 40 times against a pull-up of about 25 nA, and its output
+(still) empties the timer unless VIN rises. In DC no current flows in XCR, so the hold
+carries no current in any operating point, and the dropout is back at 177.06 mV at ss_hot
+and 142.66 mV at ff_hot. Attempts on the way:
+
+- The hold's 0.6 uA as a 40:1 copy of XCR's current: 1.2429 V on the 160 us ramp. The
+  current grows only as ramp climbs, and the copy's gate slowed ramp itself.
+- The rising gate with the 9 us timer: 1.2498 V on the 160 us ramp. still falls only once
+  ramp has followed VIN up by about 0.3 V, and the timer then ended after the dropout exit.
+  The timer is now 3 us.
+- The timer's switch between vin and its current source: the node between them rested on
+  leakage while the switch was open, and the loop bench lost its point at tt, 10 uA, VIN
+  3.3 V. The source now sits above the switch.
+- A pull-up of 12 nA on still held the hold to the 1 ms ramp (1.2041 V at 680 us and 1 ms),
+  but with a gain of 40 on a node near vss in DC gmin stepping failed at four more loop
+  points at tt. 25 nA is kept.
+
+The hold first sat inside fs_softstart. There its devices came before those of every later
+block in the netlist and drew the seeds that those blocks' devices had drawn, so every row
+over 16 seeds would have moved. It is now its own cell, instanced last, and the seeds of
+the other blocks are unchanged.
+
+With fs_hold the ramps a factor 1.5 apart peak at ff_hot as follows, against the figures
+without it (``signoff sim signoff/funnel_sink.toml vin_ramp --corner ff_hot``):
+
+======  ================  ===========
+Ramp    With fs_hold (V)  Without (V)
+======  ================  ===========
+32 us   1.2174            1.2175
+46 us   1.2402            1.2402
+68 us   1.2268            1.2268
+100 us  1.2171            1.2171
+150 us  1.2184            1.2453
+220 us  1.2079            1.2538
+320 us  1.2059            1.2441
+460 us  1.2047            1.2346
+680 us  1.2264            1.2263
+1 ms    1.2200            1.2200
+======  ================  ===========
+
+The 10, 15 and 22 us ramps read 1.2010 V with and without it. The detector stays dark on the
+46 us ramp, where the loop follows the ramp about 57 mV ahead of the target at the end of
+the ramp compensation's range, so that ramp still misses the 1.236 V row. On the 680 us and
+1 ms ramps still does not fall, and the peaks are those without a hold, within the row.

@@ -33,6 +33,7 @@ recovery time enhancement, fabricated in a 0.5 um CMOS process.
                                                                           │
                      vfb ◄── fs_divider (six rhigh units) ◄───────────────┤
       fs_limit tap, MN's gate ──► fs_floor (sink below I_T) ◄─────────────┤
+  gate, vfb, ramp ──► fs_hold (pulls vref_soft under vfb) ◄───────────────┤
                              fs_cout (101 pF of cap_cmim) ◄───────────────┘
 ```
 
@@ -58,6 +59,7 @@ only connects them.
 | fs_pass | 3 mm PMOS pass device and its sense finger | schematic with wire loads |
 | fs_limit | sense drain servo, 20 uA threshold, gate pull-up of gain 22, tap of the sensed current to the floor | schematic |
 | fs_floor | pass-current floor: threshold, sink of gain K with its clamp, fast-on preset from MN's gate | schematic with wire loads |
+| fs_hold | dropout detector, rising-VIN gate, 3 us timer, hold of the reference filter | schematic with wire loads |
 | fs_divider | six rhigh units | schematic with wire loads |
 | fs_cout | 101 pF of cap_cmim | schematic with wire loads |
 
@@ -95,6 +97,16 @@ us to turn on after a release to no load, so MN's gate, which rises in every fas
 is mirrored onto the floor diode and presets the sink to its clamp. The clamp device is
 short, because through its gate capacitance the preset's swing kicks the bias of every
 block.
+
+On a slow VIN ramp the soft start is over while VIN still holds the loop in dropout, and
+the pass gate sits at its low limit. Once VIN gives headroom the OTA must slew the gate up
+through 30 pF while VIN keeps rising, and VOUT would follow VIN past the band. fs_hold
+detects dropout as the gate lying more than a PMOS threshold below VOUT, which neither
+regulation nor the current limit reaches. While VIN rises (a copy of the ramp
+compensation's capacitor current) and dropout has lasted about 3 us, it sinks 0.6 uA from
+the filter until vref_soft stands about 30 mV under vfb, so the OTA leaves the low limit
+and the filter restarts from there. In DC the ramp capacitor carries no current, so the
+hold is off in every operating point and the dropout is that of the bare loop.
 
 The benches are plain ngspice decks in `benches/`, and `measure/` computes recovery,
 excursion, dropout, loop margins and the static figures from the raw files that the decks
