@@ -47,6 +47,7 @@ Block diagram
                                                                              │
                         vfb ◄── fs_divider (six rhigh units) ◄───────────────┤
          fs_limit tap, MN's gate ──► fs_floor (sink below I_T) ◄─────────────┤
+     gate, vfb, ramp ──► fs_hold (pulls vref_soft under vfb) ◄───────────────┤
                                 fs_cout (101 pF of cap_cmim) ◄───────────────┘
 
 .. list-table::
@@ -81,6 +82,17 @@ Block diagram
      - schematic with estimated wire loads
    * - fs_cout
      - 101 pF of cap_cmim
+     - schematic with estimated wire loads
+   * - fs_limit
+     - sense drain servo, 20 uA threshold, gate pull-up of gain 22, tap of the sensed current
+       to the floor
+     - schematic
+   * - fs_floor
+     - pass-current floor: threshold, sink of gain K with its clamp, fast-on preset from
+       MN's gate
+     - schematic with estimated wire loads
+   * - fs_hold
+     - dropout detector, rising-VIN gate, 3 us timer, hold of the reference filter
      - schematic with estimated wire loads
 
 Pins
@@ -344,6 +356,14 @@ of 100 us does not leave the loop in dropout after the soft start. While VIN ris
 pass gate must rise with it, and the OTA needs an input offset to drive it; a capacitor
 from vin whose current is mirrored out of the filter (at most 10 nA) lowers the target by
 about as much, so VOUT stays in its band during the ramp.
+
+On a slower ramp the soft start ends while VIN still holds the loop in dropout, with the
+pass gate at its low limit. fs_hold detects that state (the gate more than a PMOS
+threshold below VOUT) while VIN rises, and after about 3 us it sinks 0.6 uA from the
+filter until vref_soft stands about 30 mV under vfb. The OTA then lifts the gate off its
+limit, and the filter restarts from there as VIN gives headroom, so VOUT leaves dropout at
+the target instead of following VIN past it. In DC the hold carries no current, so a
+sustained dropout keeps the gate at its low limit.
 
 When the hold switches release, VOUT and vfb are near 0 V, the OTA's tail has no headroom
 and the copy reads below half its balanced value, so the window's low side pulls the gate
