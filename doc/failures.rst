@@ -978,3 +978,45 @@ The 10, 15 and 22 us ramps read 1.2010 V with and without it. The detector stays
 46 us ramp, where the loop follows the ramp about 57 mV ahead of the target at the end of
 the ramp compensation's range, so that ramp still misses the 1.236 V row. On the 680 us and
 1 ms ramps still does not fall, and the peaks are those without a hold, within the row.
+
+Restart of the soft start after a short (failed attempt)
+--------------------------------------------------------
+
+A 0.1 Ohm short holds vfb near vss while the filter stands at 1.0 V. On the short's removal
+VOUT rises before the OTA has slewed the gate up from its limit point (2.29 V at ff_hot,
+VIN 3.3 V) to its regulated point (2.97 V), so VOUT peaks at 1.3546 V and is within 1% again
+after 2.689 us (``signoff sim signoff/funnel_sink.toml limit_short --corner ff_hot --at
+vdd=3.3``).
+
+The planned restart sinks about 0.6 uA from the filter once vfb has lagged it for about
+10 us, so that vref_soft rests at least 100 mV above vfb. Once VOUT has caught up the hold
+lets go and the filter rises with its 8 us time constant. It was tried first as a
+behavioural current source on vref_soft in a hand run of the limit_short deck at ff_hot, VIN
+3.3 V, with the short moved to 60 to 121 us and the 40 Ohm load to 160 us. The source sank
+0.6 uA from 70 us (9 us into the short) while vfb stayed under 0.5 V, fading over 10 mV
+around vfb + 100 mV.
+
+=====================================  =========  =============  ===============
+Hold on vref_soft                      Peak (V)   Recovery (us)  Short ripple
+=====================================  =========  =============  ===============
+None                                   1.3545     2.65           below 1 uV
+0.6 uA sink to vfb + 100 mV            1.2031     27.5           below 1 uV
+Follower, 0.6 uA sink, 0.6 uA source   1.2043     19.4           below 1 uV
+Follower, 0.6 uA sink, 2 uA source     1.2307     9.9            below 1 uV
+=====================================  =========  =============  ===============
+
+Recovery is counted from the start of the removal to VOUT within 1% for good, as in the
+short_removal_recovery row (10 us). The peak is met with margin by the sink alone, but the
+filter then restarts from about 0.13 V, and reaching 1% of vref through an 8 us time
+constant takes about 27 us. The row allows a restart from no lower than about 0.965 V, and a
+peak under 1.236 V needs the OTA to turn the gate up at least 150 mV of VOUT before its
+regulated value, so a restart through the filter alone can't meet both rows. The followers
+hold vref_soft at vfb + 100 mV in both directions (20 uS) while vfb is under 0.9 V, so the
+filter follows VOUT up as fast as the loop recovers. With a 2 uA source both rows are met
+at ff_hot, VIN 3.3 V, with 5 mV and 0.1 us of margin, but the same deck at VIN 1.6 V peaks
+at 1.2052 V and recovers only after 15.0 us.
+
+No transistor hold was drawn and fs_hold is unchanged. A restart that meets both rows needs a
+filter that is pulled up by several uA while the hold follows VOUT, or a shorter time
+constant for the restart alone, and either must be checked against the start-up and VIN
+ramp rows first.
