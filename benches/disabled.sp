@@ -16,7 +16,7 @@ Ren 0 en 1k
 * vout pin, which carries MN's drain alone, because an extracted fs_trte keeps no device
 * names to probe.
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xsoft vref 0 disable vref_soft vout vin nbias ramp fs_softstart
+Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 sink gate trte_in nbias pbias disable mng fs_trte
 Vmn vout sink 0
@@ -26,7 +26,6 @@ Xlimit vin 0 vout gate sense nbias pbias disable tap fs_limit
 Xfloor vin 0 vout tap mng nbias pbias disable fs_floor
 Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
-Xhold vin 0 vout gate vfb vref_soft ramp nbias pbias disable fs_hold
 
 * SOLVER
 * With the sparse solver the operating point of two seeds in sixteen at ss_cold, VIN 3.3 V
@@ -35,7 +34,6 @@ Xhold vin 0 vout gate vfb vref_soft ramp nbias pbias disable fs_hold
 
 .save v(vin) v(vout) i(vin) v(gate) v(trte_in) v(xtrte.hi) v(xtrte.hs) v(xtrte.lo) v(mng)
 .save i(vmn) v(sense) v(xlimit.hold) v(xlimit.mirror) v(xlimit.leg) v(xlimit.excess) v(xlimit.ceiling)
-.save v(xhold.drop) v(xhold.drop_n) v(xhold.still) v(xhold.charge) v(xhold.timer) v(xhold.tail) v(xhold.sink)
 
 .control
 tran 100n 100u
@@ -60,19 +58,10 @@ let sense_gap = vecmax(abs(v(sense)[first,last]))
 let hold_gap = vecmax(abs(v(xlimit.hold)[first,last]))
 let mirror_gap = vecmax(abs(v(xlimit.mirror)[first,last]))
 let leg_gap = vecmax(abs(v(xlimit.leg)[first,last]))
-let drop_gap = vecmax(abs(v(xhold.drop)[first,last]))
-let drop_n_gap = vecmax(abs(v(vin)[first,last] - v(xhold.drop_n)[first,last]))
-let still_gap = vecmax(abs(v(xhold.still)[first,last]))
-let charge_gap = vecmax(abs(v(xhold.charge)[first,last]))
-let timer_gap = vecmax(abs(v(xhold.timer)[first,last]))
-let tail_gap = vecmax(abs(v(xhold.tail)[first,last]))
-let sink_gap = vecmax(abs(v(xhold.sink)[first,last]))
-let hold_high = vecmax(vecmax(drop_gap, drop_n_gap), vecmax(still_gap, charge_gap))
-let hold_low = vecmax(timer_gap, vecmax(tail_gap, sink_gap))
 let trte_worst = vecmax(vecmax(vecmax(gate_gap, vecmax(hi_gap, hs_gap)), vecmax(lo_gap, in_gap)), mng_gap)
 let limit_high = vecmax(excess_gap, ceiling_gap)
 let limit_low = vecmax(vecmax(sense_gap, hold_gap), vecmax(mirror_gap, leg_gap))
-let worst = vecmax(vecmax(trte_worst, vecmax(hold_high, hold_low)), vecmax(limit_high, limit_low)) * 1e3
+let worst = vecmax(trte_worst, vecmax(limit_high, limit_low)) * 1e3
 let vout_end = v(vout)[last] * 1e3
 
 echo "ivin_na = $&ivin"

@@ -13,7 +13,7 @@ Ren vin en 1k
 * The leaf blocks are wired as in cells/funnel_sink.spice, with a 0 V source in the floor's
 * vout pin, so that its sink is read as a branch current.
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xsoft vref 0 disable vref_soft vout vin nbias ramp fs_softstart
+Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 vout gate trte_in nbias pbias disable mng fs_trte
 Xcomp vout gate trte_in 0 fs_comp
@@ -23,7 +23,6 @@ Xfloor vin 0 floor tap mng nbias pbias disable fs_floor
 Vfloor vout floor 0
 Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
-Xhold vin 0 vout gate vfb vref_soft ramp nbias pbias disable fs_hold
 
 * LOAD
 * ngspice sweeps linearly only, so the sweep steps an index and the load follows it through

@@ -15,7 +15,7 @@ Ren vin en 1k
 
 * REGULATOR
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xsoft vref 0 disable vref_soft vout vin nbias ramp fs_softstart
+Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 vout gate trte_in nbias pbias disable mng fs_trte
 Xcomp vout gate trte_in 0 fs_comp
@@ -25,7 +25,6 @@ Xlimit vin 0 vout gate sense nbias pbias disable tap fs_limit
 Xfloor vin 0 vout tap mng nbias pbias disable fs_floor
 Xdiv x vfb 0 fs_divider
 Xcout vout 0 fs_cout
-Xhold vin 0 vout gate vfb vref_soft ramp nbias pbias disable fs_hold
 Iload vout 0 {iload}
 
 * CONVERGENCE

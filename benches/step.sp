@@ -17,7 +17,7 @@ Ren en_source en 1k
 * vout pin, which carries MN's drain alone, because an extracted fs_trte keeps no device
 * names to probe. A second 0 V source carries the sense finger's current into fs_limit.
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xsoft vref 0 disable vref_soft vout vin nbias ramp fs_softstart
+Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 sink gate trte_in nbias pbias disable mng fs_trte
 Vmn vout sink 0
@@ -29,7 +29,6 @@ Xfloor vin 0 floor tap mng nbias pbias disable fs_floor
 Vfloor vout floor 0
 Xdiv vout vfb 0 fs_divider
 Xcout vout 0 fs_cout
-Xhold vin 0 vout gate vfb vref_soft ramp nbias pbias disable fs_hold
 
 * LOAD
 * The light load ramps in after start-up, because a current source on an unpowered output would pull it below ground.

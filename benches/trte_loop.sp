@@ -15,7 +15,7 @@ Ren vin en 1k
 
 * REGULATOR WITH THE PASS DEVICE OFF
 Xbias vin 0 ibias en enable disable nbias pbias fs_bias
-Xsoft vref 0 disable vref_soft vout vin nbias ramp fs_softstart
+Xsoft vref 0 disable vref_soft vout vin nbias fs_softstart
 Xota vin 0 vref_soft vfb nbias disable gate trte_in fs_ota
 Xtrte vin 0 sink gate trte_in nbias pbias disable mng fs_trte
 Vmn vout sink 0
@@ -25,7 +25,6 @@ Xlimit vin 0 vout vin sense nbias pbias disable tap fs_limit
 Xfloor vin 0 vout tap mng nbias pbias disable fs_floor
 Xdiv x vfb 0 fs_divider
 Xcout vout 0 fs_cout
-Xhold vin 0 vout gate vfb vref_soft ramp nbias pbias disable fs_hold
 Ipush 0 vout dc 50u pwl(0 50u 20u 50u 20.1u 70u)
 
 * PROBE

@@ -1,4 +1,4 @@
-.subckt fs_softstart vref vss disable vref_soft vout vin nbias ramp
+.subckt fs_softstart vref vss disable vref_soft vout vin nbias
 
 * REFERENCE FILTER
 XR vref vref_soft vss rhigh w=0.5u l=735u b=0    ; 2 MOhm

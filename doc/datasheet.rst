@@ -47,7 +47,6 @@ Block diagram
                                                                              │
                         vfb ◄── fs_divider (six rhigh units) ◄───────────────┤
          fs_limit tap, MN's gate ──► fs_floor (sink below I_T) ◄─────────────┤
-     gate, vfb, ramp ──► fs_hold (pulls vref_soft under vfb) ◄───────────────┤
                                 fs_cout (101 pF of cap_cmim) ◄───────────────┘
 
 .. list-table::
@@ -90,9 +89,6 @@ Block diagram
    * - fs_floor
      - pass-current floor: threshold, sink of gain K with its clamp, fast-on preset from
        MN's gate
-     - schematic with estimated wire loads
-   * - fs_hold
-     - dropout detector, rising-VIN gate, 3 us timer, hold of the reference filter
      - schematic with estimated wire loads
 
 Pins
@@ -357,14 +353,6 @@ pass gate must rise with it, and the OTA needs an input offset to drive it; a ca
 from vin whose current is mirrored out of the filter (at most 10 nA) lowers the target by
 about as much, so VOUT stays in its band during the ramp.
 
-On a slower ramp the soft start ends while VIN still holds the loop in dropout, with the
-pass gate at its low limit. fs_hold detects that state (the gate more than a PMOS
-threshold below VOUT) while VIN rises, and after about 3 us it sinks 0.6 uA from the
-filter until vref_soft stands about 30 mV under vfb. The OTA then lifts the gate off its
-limit, and the filter restarts from there as VIN gives headroom, so VOUT leaves dropout at
-the target instead of following VIN past it. In DC the hold carries no current, so a
-sustained dropout keeps the gate at its low limit.
-
 When the hold switches release, VOUT and vfb are near 0 V, the OTA's tail has no headroom
 and the copy reads below half its balanced value, so the window's low side pulls the gate
 down. VOUT jumps to about 0.8 V (tt, 1 mA, VIN 1.8 V), ahead of the soft-start target.
@@ -398,41 +386,42 @@ Known limitations
 -----------------
 
 The figures below are from the signoff run signoff/funnel_sink.toml in the CI run of
-revision ff12a57. Every open row stands in signoff's pending list of the project.
+revision b92f3a2. Every open row stands in signoff's pending list of the project.
 
 - With en tied to vin and VIN ramped from 0 V, VOUT rises before the bias arrives. It
-  reached 166.5 to 234.3 mV over the corners against the 100 mV row. The pass device
+  reached 169.4 to 239.0 mV over the corners against the 100 mV row. The pass device
   conducts near VIN 0.65 V, before the enable logic has the supply to hold its gate. A
   stronger gate pull-up, a capacitor from vin to disable and larger discharge switches
   were tried and recorded without success. Only the case with en tied to vin was run.
-- Between en and VOUT first reaching 1.164 V, VOUT falls back by 95.9 to 317.9 mV over the
+- Between en and VOUT first reaching 1.164 V, VOUT falls back by 104.7 to 375.6 mV over the
   static conditions (row of 10 mV). The release of the VIN edge boost and the window's low
   side, which fires while the soft start is below the OTA's input range, cause it (see
   Enable and start-up).
-- With en tied to vin, VOUT peaks at up to 1.2504 V on VIN ramps of 160 us at ff_hot,
-  against 1.236 V. On ramps of 160 and 320 us the soft start ends while VIN still holds the
-  loop in dropout. Ramps of 100 us peak at 1.2171 V at worst.
-- Start-up from en takes up to 82.1 us (ss_cold, VIN 3.3 V, 10 mA).
-- The model's release recovery is within 14.3% of the transistors at tt in the same run.
+- With en tied to vin, VOUT peaks at up to 1.2538 V on a VIN ramp of 220 us at ff_hot,
+  against 1.236 V, and the 46, 150 and 320 us ramps at ff_hot are over too. On the slow
+  ramps the soft start ends while VIN still holds the loop in dropout. Ramps of 100 us peak
+  at 1.2171 V at worst. The 15 us ramp at tt has no value, because ngspice stopped on its
+  time step.
+- On removal of a short VOUT recovers through the loop rather than through a new soft
+  start, and peaks at up to 1.3535 V (ff_hot, VIN 3.3 V) with 149.7 mV of overshoot.
+- Start-up from en takes up to 82.0 us (ss_cold, VIN 3.3 V, 10 mA).
+- The model's release recovery is within 14.2% of the transistors at tt in the same run.
   The model grid in the model notes, from an earlier revision, found it 17 to 37% slow at
   ss_hot and ff_hot.
 - The mean of rise and release recovery reached 2.47 us at ss_hot against the 2 us
   stretch row.
-- The pass-current floor's sink at 10 uA of load reached 257.6 nA (ss_cold, VIN 3.3 V, one
-  of 16 seeds) against 50 nA, because the floor's threshold spreads by about 0.8 uA over
-  mismatch. It then adds to the ground current, which over 16 seeds at ff_hot and VIN 3.0 V
-  is 9.57 to 11.49 uA.
-- Without the minimum load ngspice loses the disabled operating point of two seeds at
-  ss_cold and VIN 3.3 V, so five static runs, one no-load run, one current-limit run and two
-  disabled runs of the CI run have no value, and the loop bench misses one point of the
-  specification's rows and five of the no-load rows.
+- The pass-current floor's sink at 10 uA of load reached 257.5 nA (ss_cold, VIN 3.3 V, one
+  of 16 seeds) against 50 nA, and 13 of 128 runs are over it, because the floor's threshold
+  spreads by about 0.8 uA over mismatch. It then adds to the ground current, which over 16
+  seeds at ff_hot and VIN 3.0 V is 9.57 to 11.49 uA.
+- The loop bench misses one point of the specification's rows (ss_cold, 10 uA, VIN 3.3 V)
+  and five of the no-load rows, where ngspice settles its operating point on a false
+  solution or finds none.
 - At 10 mA the sensed current (50 uA) and its two copies in fs_limit add about 70 uA to the
   ground current, which reaches 84.4 uA over the static runs.
-- On removal of a short VOUT recovers through the loop rather than through a new soft
-  start, with up to 149.7 mV of overshoot.
 - fs_bias, fs_softstart, fs_pass, fs_limit, fs_floor, fs_divider and fs_cout have no layout. Their
   wiring is an estimate, which matters most for the pass device and the output capacitor.
 - Small-signal supply rejection falls to close to 0 dB above the loop's crossover. The
-  psrr bench of the same run printed 0.27 dB at 1 MHz at tt. Large VIN steps are caught by
+  psrr bench of the same run printed 0.26 dB at 1 MHz at tt. Large VIN steps are caught by
   the VIN edge boost, which does not act on small ripple.
 - No row judges output noise, the en switching threshold or the voltage at the ibias pin.

@@ -20,10 +20,9 @@ The drawn core was reviewed once more by reading every cell, bench and document 
 benches of the reviewer's own at the four corners (cases D1 to D7).
 
 The plan for the pass-current floor that replaces the minimum load, and for the exit from
-dropout, was read by one more reviewer, by hand estimate (cases F1 to F5). All five are
-built. The hold of F3 and F4 is built in another form than the plan's, and the restart
-after a short that it was also meant to serve is not (``short_removal_peak`` stands in
-``signoff/pending``).
+dropout, was read by one more reviewer, by hand estimate (cases F1 to F5). The floor of F1,
+F2 and F5 is built. The hold of the soft start (F3, F4) is not, and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -318,20 +317,16 @@ after a short that it was also meant to serve is not (``short_removal_peak`` sta
    * - F3
      - A soft-start hold of a few nA cannot hold the filter, which is fed through 2 MOhm.
      - serious
-     - On the 160 us ramp vref_soft leads vfb by only 25 to 62 mV in dropout, so a hold at
-       vfb + 100 mV never acts. fs_hold instead detects dropout (the pass gate a PMOS
-       threshold below vout) while VIN rises, and after about 3 us sinks 0.6 uA from the
-       filter until vref_soft stands about 30 mV under vfb. The OTA leaves the gate's low
-       limit and the filter restarts. In DC no current flows in the ramp capacitor, so the
-       hold is off in every operating point and the dropout is unchanged.
-     - ``vin_ramp_rates`` (ramps a factor 1.5 apart), ``dropout``, the loop rows; the short's
-       removal is not served (``short_removal_peak``, pending)
+     - Not built. On the 160 us ramp vref_soft leads vfb by only 25 to 62 mV in dropout,
+       so a hold at vfb + 100 mV never acts there. A hold on dropout while VIN rises met the
+       slow ramps but was not kept, and a restart through the filter after a short cannot
+       meet the 10 us recovery row (design failures).
+     - ``vin_ramp_rates`` and ``short_removal_peak`` (pending)
    * - F4
      - A hold near vfb + 50 mV would park the OTA on the window's low threshold in limit.
      - serious
-     - In limit the pass gate lies above vout, so the detector is dark and the hold never
-       parks the OTA near the window's low threshold.
-     - ``heavy_limit_cycle`` and ``short_limit_cycle`` with fs_hold in place
+     - Not built, as F3.
+     - ``heavy_limit_cycle`` and ``short_limit_cycle`` stand for the circuit without the hold
    * - F5
      - Without the minimum load the disabled operating point of a seed at ss_cold and VIN
        3.3 V, and the tied-enable run, may be lost again.

@@ -933,28 +933,28 @@ DC state with VOUT near 0.75 V, the gate low and the hold on, which the loop ben
 ss_hot and VIN 1.8 V at no load, 5 uA and 10 uA. A pair of 1:12 in place of 1:4 gave
 213.5 mV of dropout at ss_hot.
 
-The kept hold (fs_hold) acts only while VIN rises. XMRS copies the current of the ramp
+The second cut (fs_hold) acted only while VIN rose. XMRS copies the current of the ramp
 compensation's capacitor XCR 40 times against a pull-up of about 25 nA, and its output
 (still) empties the timer unless VIN rises. In DC no current flows in XCR, so the hold
-carries no current in any operating point, and the dropout is back at 177.06 mV at ss_hot
-and 142.66 mV at ff_hot. Attempts on the way:
+was meant to carry no current in any operating point, and the dropout was back at
+177.06 mV at ss_hot and 142.66 mV at ff_hot. Attempts on the way:
 
 - The hold's 0.6 uA as a 40:1 copy of XCR's current: 1.2429 V on the 160 us ramp. The
   current grows only as ramp climbs, and the copy's gate slowed ramp itself.
 - The rising gate with the 9 us timer: 1.2498 V on the 160 us ramp. still falls only once
   ramp has followed VIN up by about 0.3 V, and the timer then ended after the dropout exit.
-  The timer is now 3 us.
+  The timer was then 3 us.
 - The timer's switch between vin and its current source: the node between them rested on
   leakage while the switch was open, and the loop bench lost its point at tt, 10 uA, VIN
-  3.3 V. The source now sits above the switch.
+  3.3 V. The source was put above the switch.
 - A pull-up of 12 nA on still held the hold to the 1 ms ramp (1.2041 V at 680 us and 1 ms),
   but with a gain of 40 on a node near vss in DC gmin stepping failed at four more loop
-  points at tt. 25 nA is kept.
+  points at tt. 25 nA was used.
 
 The hold first sat inside fs_softstart. There its devices came before those of every later
 block in the netlist and drew the seeds that those blocks' devices had drawn, so every row
-over 16 seeds would have moved. It is now its own cell, instanced last, and the seeds of
-the other blocks are unchanged.
+over 16 seeds would have moved. It was then made its own cell, instanced last, so that the
+seeds of the other blocks stayed as they were.
 
 With fs_hold the ramps a factor 1.5 apart peak at ff_hot as follows, against the figures
 without it (``signoff sim signoff/funnel_sink.toml vin_ramp --corner ff_hot``):
@@ -978,6 +978,15 @@ The 10, 15 and 22 us ramps read 1.2010 V with and without it. The detector stays
 46 us ramp, where the loop follows the ramp about 57 mV ahead of the target at the end of
 the ramp compensation's range, so that ramp still misses the 1.236 V row. On the 680 us and
 1 ms ramps still does not fall, and the peaks are those without a hold, within the row.
+
+The second cut was not kept either. In the CI run of 032e0fb the dropout bench's DC sweep
+at tt lost its operating point (gmin and source stepping and the transient fallback
+failed), where the same sweep without fs_hold converges and reads 145.1 mV. Run by hand
+with KLU, and with the 10 mA load as a source that fades to zero below 0.1 V so that no
+solution below ground is left, the sweep at tt jumps at VIN 1.356 V to a state with VOUT
+0.48 V, vref_soft 0.20 V and the hold's timer empty, and reads 193.2 mV of dropout. What
+holds the filter down in that state was not found, so fs_hold was taken out again. The other corners read as
+before (148.3, 177.1 and 142.7 mV at ss_cold, ss_hot and ff_hot).
 
 Restart of the soft start after a short (failed attempt)
 --------------------------------------------------------

@@ -7,7 +7,7 @@ from netlist import logical_lines, spice_number
 REPOSITORY = Path(__file__).resolve().parents[1]
 LEAF_CELLS = {
     "fs_bias", "fs_softstart", "fs_ota", "fs_trte", "fs_comp", "fs_pass", "fs_limit", "fs_floor", "fs_divider",
-    "fs_cout", "fs_hold",
+    "fs_cout",
 }
 MACRO = "funnel_sink"
 

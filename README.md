@@ -33,7 +33,6 @@ recovery time enhancement, fabricated in a 0.5 um CMOS process.
                                                                           │
                      vfb ◄── fs_divider (six rhigh units) ◄───────────────┤
       fs_limit tap, MN's gate ──► fs_floor (sink below I_T) ◄─────────────┤
-  gate, vfb, ramp ──► fs_hold (pulls vref_soft under vfb) ◄───────────────┤
                              fs_cout (101 pF of cap_cmim) ◄───────────────┘
 ```
 
@@ -59,7 +58,6 @@ only connects them.
 | fs_pass | 3 mm PMOS pass device and its sense finger | schematic with wire loads |
 | fs_limit | sense drain servo, 20 uA threshold, gate pull-up of gain 22, tap of the sensed current to the floor | schematic |
 | fs_floor | pass-current floor: threshold, sink of gain K with its clamp, fast-on preset from MN's gate | schematic with wire loads |
-| fs_hold | dropout detector, rising-VIN gate, 3 us timer, hold of the reference filter | schematic with wire loads |
 | fs_divider | six rhigh units | schematic with wire loads |
 | fs_cout | 101 pF of cap_cmim | schematic with wire loads |
 
@@ -97,16 +95,6 @@ us to turn on after a release to no load, so MN's gate, which rises in every fas
 is mirrored onto the floor diode and presets the sink to its clamp. The clamp device is
 short, because through its gate capacitance the preset's swing kicks the bias of every
 block.
-
-On a slow VIN ramp the soft start is over while VIN still holds the loop in dropout, and
-the pass gate sits at its low limit. Once VIN gives headroom the OTA must slew the gate up
-through 30 pF while VIN keeps rising, and VOUT would follow VIN past the band. fs_hold
-detects dropout as the gate lying more than a PMOS threshold below VOUT, which neither
-regulation nor the current limit reaches. While VIN rises (a copy of the ramp
-compensation's capacitor current) and dropout has lasted about 3 us, it sinks 0.6 uA from
-the filter until vref_soft stands about 30 mV under vfb, so the OTA leaves the low limit
-and the filter restarts from there. In DC the ramp capacitor carries no current, so the
-hold is off in every operating point and the dropout is that of the bare loop.
 
 The benches are plain ngspice decks in `benches/`, and `measure/` computes recovery,
 excursion, dropout, loop margins and the static figures from the raw files that the decks
@@ -158,15 +146,14 @@ devices move the undershoot at tt by 0.4 mV only, which points to the added wiri
 ## Results
 
 Every figure below was printed by one CI run (`bash .ci/run` on a clean clone of revision
-b185d90 with an empty HOME), at the worst corner over the locked corners (tt, ss_cold,
+b92f3a2 with an empty HOME, 2540 s), at the worst corner over the locked corners (tt, ss_cold,
 ss_hot, ff_hot) and the conditions of its row. In `signoff run signoff/funnel_sink.toml`
 fs_ota, fs_trte and fs_comp are simulated from their extracted layouts (capacitance only),
 and fs_bias, fs_softstart, fs_pass, fs_limit, fs_floor, fs_divider and fs_cout from their
 schematics with estimated wire loads. signoff's own table calls such rows "met on the
-schematic", because those seven blocks have no layout. That run did not end green: the rows
-that lost points to ngspice's operating point, and the floor's sink at light load, stand
-in `signoff/pending` with their figures, and the model's fit at ss_cold was mended after it
-(see the design failures).
+schematic", because those seven blocks have no layout. That run ended green, with
+funnel_sink open: the rows that are missed, and the loop points where ngspice settles on a
+false operating point, stand in `signoff/pending` with their figures.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
@@ -174,19 +161,19 @@ in `signoff/pending` with their figures, and the model's fit at ss_cold was mend
 | dropout at 10 mA | <= 250 mV | 177.1 mV | ss_hot | dropout |
 | phase margin, 10 uA to 10 mA | >= 45 deg | 63.1 deg at 31 of 32 points, one not measured (pending) | ff_hot, 10 uA, VIN 3.3 V | loop |
 | gain margin, 10 uA to 10 mA | >= 8 dB | 20.4 dB at 31 of 32 points, one not measured (pending) | ss_hot, 10 uA, VIN 3.3 V | loop |
-| release recovery, VIN 1.8 V | <= 5 us | 2.50 us | ss_hot | step |
+| release recovery, VIN 1.8 V | <= 5 us | 2.51 us | ss_hot | step |
 | release recovery at tt | <= 5 us | 1.71 us | tt | step |
 | undershoot, VIN 1.8 V | <= 350 mV | 331.3 mV | ss_hot | step |
-| overshoot, VIN 1.8 V | <= 350 mV | 200.6 mV | ss_hot | step |
-| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1879 to 1.2139 V at 399 of 404 runs (pending) | all | static |
-| MN current at rest, 16 seeds | <= 10 nA | 0.074 nA at 399 of 404 runs | ff_hot | static |
-| start-up from en, 16 seeds | <= 100 us | 82.1 us at 399 of 404 runs | ss_cold, VIN 3.3 V | static |
-| model against transistors | <= 15% | 14.3% | tt | model |
+| overshoot, VIN 1.8 V | <= 350 mV | 200.4 mV | ss_hot | step |
+| VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1879 to 1.2139 V | all | static |
+| MN current at rest, 16 seeds | <= 10 nA | 0.074 nA | ff_hot | static |
+| start-up from en, 16 seeds | <= 100 us | 82.0 us | ss_cold, VIN 3.3 V | static |
+| model against transistors | <= 15% | 14.2% | tt | model |
 | mean recovery (stretch) | <= 2 us | 2.47 us, missed | ss_hot | step |
 | DC PSRR at 1 mA (stretch) | >= 40 dB | 60.9 dB | ss_hot | psrr |
 
-The five static runs without a value are seeds 4 and 5 at ss_cold and VIN 3.3 V, whose
-disabled operating point ngspice no longer finds without the minimum load (design review
+Every static run has its value. The benches that start disabled use KLU, which finds the
+disabled operating point of every seed at ss_cold without the minimum load (design review
 F5). The project adds rows of its own on the pass-current floor, line steps, start-up, the
 TRTE path, the OTA, the enable logic, the unloaded output and the current limit.
 
@@ -195,7 +182,7 @@ TRTE path, the OTA, the enable logic, the unloaded output and the current limit.
 | ground current at tt, 10 uA, VIN 3.0 V | <= 10 uA | 9.79 uA | static |
 | ground current over the corners | <= 12 uA | 10.55 uA (ff_hot) | static |
 | ground current at ff_hot, 16 seeds | <= 12 uA | 9.57 to 11.49 uA | static |
-| floor's sink at 10 uA, 16 seeds, VIN 1.6 and 3.3 V | <= 50 nA | 257.6 nA (ss_cold, VIN 3.3 V), missed | static |
+| floor's sink at 10 uA, 16 seeds, VIN 1.6 and 3.3 V | <= 50 nA | 257.5 nA (ss_cold, VIN 3.3 V), 13 of 128 runs over, missed | static |
 | floor's sink at 10 uA, ff_hot, 16 seeds, VIN 3.0 V | <= 50 nA | 18.8 nA | static |
 | no-load phase margin, no load, 2 uA and 5 uA | >= 45 deg | 51.4 deg at 19 of 24 points (ff_hot, no load, VIN 1.8 V) | loop |
 | no-load gain margin, the same points | >= 8 dB | 17.1 dB at 19 of 24 points | loop |
@@ -206,24 +193,24 @@ TRTE path, the OTA, the enable logic, the unloaded output and the current limit.
 | floor's threshold I_T | 6.5 to 9.5 uA | 7.95 to 8.48 uA | floor_block |
 | floor's clamp | 9 to 14 uA | 10.31 to 10.92 uA | floor_block |
 | floor's preset to 90% of the clamp | <= 2 us | 0.43 to 0.61 us | floor_block |
-| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2141 V at 399 of 404 runs | static |
+| VOUT peak after en, 16 seeds, static conditions | <= 1.236 V | 1.2141 V | static |
 | VOUT fall between en and 1.164 V, 16 seeds | <= 10 mV | 375.6 mV, missed | static |
-| no load, VOUT, 16 seeds | 1.164 to 1.236 V | 1.1925 to 1.2143 V at 127 of 128 runs | no_load |
-| no load, VOUT peak to peak, 16 seeds | <= 2 mV | 0.053 mV at 127 of 128 runs | no_load |
+| no load, VOUT, 16 seeds | 1.164 to 1.236 V | 1.1925 to 1.2143 V | no_load |
+| no load, VOUT peak to peak, 16 seeds | <= 2 mV | 0.053 mV | no_load |
 | line step 1.8 to 3.3 V in 1 us, rise | <= 350 mV | 263.1 mV (ss_hot) | line |
 | line step 3.3 to 1.8 V in 1 us, fall | <= 350 mV | 325.1 mV (ss_hot) | line |
 | line step, rise 10 us after the fall | <= 350 mV | 263.0 mV (ss_hot) | line |
 | line step recoveries to 1% | <= 5 us | 3.50 us (rise after the fall, ss_hot) | line |
-| model's high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.504 at tt; not measured at ss_cold in that run, 1.496 after the fit was mended | model |
+| model's high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.492 to 1.504 | model |
 | en tied to vin, VIN ramped in 100 us, VOUT peak | <= 1.236 V | 1.2171 V (ff_hot) | vin_ramp |
-| the same, VIN ramped in 10 us to 1 ms | <= 1.236 V | 1.2504 V (ff_hot, 160 us), missed | vin_ramp |
+| the same, 13 ramps a factor 1.5 apart from 10 us to 1 ms | <= 1.236 V | 1.2538 V (ff_hot, 220 us), missed; 15 us at tt not measured | vin_ramp |
 | TRTE forced on, phase margin | >= 45 deg | 65.6 deg | trte_loop |
 | TRTE forced on, gain margin | >= 8 dB | 8.50 dB | trte_loop |
 | TRTE forced on, VOUT ripple | <= 2 mV | 0.0046 mV | trte_loop |
 | release recovery at VIN 1.6 and 3.3 V | <= 5 us | 2.54 us | step |
-| overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 203.7 mV | step |
+| overshoot at VIN 1.6 and 3.3 V | <= 350 mV | 203.5 mV | step |
 | undershoot at VIN 1.6 and 3.3 V | <= 350 mV | 332.3 mV | step |
-| release recovery at tt, 16 seeds | <= 5 us | 0.68 to 2.01 us | step |
+| release recovery at tt, 16 seeds | <= 5 us | 0.68 to 2.02 us | step |
 | release recovery at ss_hot, 16 seeds | <= 5 us | 1.11 to 2.80 us | step |
 | high threshold, multiple of the balanced copy, 16 seeds | 1.2 to 1.8 | 1.342 to 1.694 | trte_block |
 | low threshold, multiple of the balanced copy, 16 seeds | 0.4 to 0.6 | 0.438 to 0.564 | trte_block |
@@ -238,12 +225,13 @@ TRTE path, the OTA, the enable logic, the unloaded output and the current limit.
 | disabled, held nodes off their rail | <= 100 mV | under 0.001 mV | disabled |
 | en tied to vin, VOUT before the bias | <= 100 mV | 239.0 mV (ss_hot), missed | tied_enable |
 | en tied to vin, start-up after the bias | <= 100 us | 72.8 us | tied_enable |
-| current limit where VOUT has fallen 10%, VIN 1.6 and 3.3 V | 15 to 30 mA | 20.94 to 21.82 mA at 7 of 8 runs | limit |
+| current limit where VOUT has fallen 10%, VIN 1.6 and 3.3 V | 15 to 30 mA | 20.94 to 21.82 mA | limit |
 | current into 1 Ohm, VIN 1.6 and 3.3 V, 16 seeds | 15 to 30 mA | 18.21 to 27.16 mA | limit_op |
 | current into 1 Ohm, VIN 3.3 V | <= 30 mA | 22.87 mA (ff_hot) | limit_op |
 | overshoot on removal of a 0.1 Ohm short | <= 350 mV | 149.7 mV (ff_hot, VIN 3.3 V) | limit_short |
+| VOUT peak on removal of the short | <= 1.236 V | 1.3535 V (ff_hot, VIN 3.3 V), missed | limit_short |
 | recovery to 1% after the short | <= 10 us | 4.81 us (ss_cold, VIN 3.3 V) | limit_short |
-| VOUT peak to peak in limit, short and 40 Ohm | <= 2 mV | under 0.001 mV | limit_short |
+| VOUT peak to peak in limit, short and 40 Ohm | <= 2 mV | under 0.001 mV in the short, 0.061 mV at 40 Ohm | limit_short |
 | pull-up gain of fs_limit | >= 20 | 21.2 (ss_cold) | limit_block |
 | limit budget N (I_threshold + 24 uA / G) | 15 to 30 mA | 20.20 to 21.56 mA | limit_block |
 | the same with the fall boost at its most | <= 30 mA | 26.02 mA | limit_block |
@@ -262,8 +250,8 @@ with a factor of two in hand. The current limit at each corner, where VOUT has f
 | ff_hot | 21.33 mA | 21.76 mA | 22.87 mA |
 
 With no load beyond the divider, the regulator draws 12.3 to 19.0 uA from VIN over the
-corners, both VIN and 16 seeds (127 of the 128 no_load runs; the floor then sinks about
-7 uA of it).
+corners, both VIN and 16 seeds (the 128 no_load runs; the floor then sinks about 7 uA of
+it).
 
 `signoff run signoff/core.toml` judges the three drawn cells alone on their extracted
 layouts and ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match for each
@@ -276,18 +264,17 @@ cell and the planted layout fault caught.
 | high threshold, multiple of the balanced copy | 1.2 to 1.8 | 1.504 to 1.541 |
 | low threshold, multiple of the balanced copy | 0.4 to 0.6 | 0.495 to 0.515 |
 
-`signoff run signoff/funnel_sink.toml` ended SIGNOFF FAIL in the same run. Every row that
-has a value in every run is met but for those on the pending list (the floor's sink at light
-load among them), and the rows that lost runs to ngspice's operating point are now on that
-list too. Each planted circuit fault is run in a copy of the project:
+`signoff run signoff/funnel_sink.toml` ended SIGNOFF OPEN in the same run: every row is met
+but for those on the pending list, and all five planted circuit faults were caught. Each is
+run in a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
 | high_threshold | the sink comparator's threshold source at 6 pbias units instead of 3 | release recovery, 7.07 to 26.6 us over the corners |
-| high_threshold_model | the same slip | not judged in that run, because the model's fit failed at ss_cold without the slip too; mended after the run |
+| high_threshold_model | the same slip | the model's high threshold, 2.99 to 3.02 times the balanced copy |
 | cascode_on_vout | the threshold leg's cascode gate on vout instead of the sense drain | current into 1 Ohm, 369 to 486 mA |
-| feedforward_cap | the units of Cff_g 10 um wide instead of 30 um | undershoot, 253.2 to 362.8 mV, missed at two corners: caught again since the minimum load went out |
-| floor_preset_off | the preset's input device with its gate on vss | not judged in that run, because the release measure gave no value for a VOUT that never settles; it now gives a lower bound, and on that run's records reads 59.7 to 100.0 us at the four corners |
+| feedforward_cap | the units of Cff_g 10 um wide instead of 30 um | undershoot, 253.2 to 362.8 mV, missed at two corners |
+| floor_preset_off | the preset's input device with its gate on vss | release to no load, 59.7 to 100.0 us |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
@@ -297,19 +284,19 @@ From the same CI run. The load step is at VIN 1.8 V, and the line step at 1 mA.
 
 | corner | undershoot | overshoot | release recovery | line rise | line fall | line rise recovery |
 |---|---|---|---|---|---|---|
-| tt | 261.6 mV | 144.2 mV | 1.64 us | 249.0 mV | 292.0 mV | 2.73 us |
-| ss_cold | 228.3 mV | 128.2 mV | 1.99 us | 254.1 mV | 287.9 mV | 2.66 us |
-| ss_hot | 312.0 mV | 189.3 mV | 2.44 us | 268.9 mV | 320.9 mV | 3.38 us |
-| ff_hot | 288.7 mV | 164.1 mV | 1.19 us | 237.3 mV | 288.6 mV | 2.50 us |
+| tt | 278.7 mV | 159.2 mV | 1.71 us | 243.9 mV | 296.3 mV | 2.73 us |
+| ss_cold | 238.1 mV | 139.2 mV | 2.01 us | 247.4 mV | 293.4 mV | 2.67 us |
+| ss_hot | 331.3 mV | 200.4 mV | 2.51 us | 263.1 mV | 325.1 mV | 3.42 us |
+| ff_hot | 317.3 mV | 181.3 mV | 1.22 us | 233.1 mV | 291.8 mV | 2.58 us |
 
 Supply rejection at 1 mA from the psrr bench of the same run:
 
 | corner | 10 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|---|
 | tt | 67.1 dB | 44.2 dB | 24.3 dB | 5.9 dB | 0.3 dB |
-| ss_cold | 61.1 dB | 44.1 dB | 24.3 dB | 5.9 dB | 0.2 dB |
+| ss_cold | 61.0 dB | 44.1 dB | 24.3 dB | 5.9 dB | 0.2 dB |
 | ss_hot | 60.9 dB | 42.0 dB | 22.1 dB | 4.5 dB | 0.1 dB |
-| ff_hot | 80.9 dB | 44.5 dB | 24.6 dB | 6.0 dB | 0.3 dB |
+| ff_hot | 80.8 dB | 44.5 dB | 24.6 dB | 6.0 dB | 0.3 dB |
 
 Above the loop's crossover the small-signal rejection is close to 0 dB. Large VIN steps
 are caught by the VIN edge boost instead, which is nonlinear and does not act on small
