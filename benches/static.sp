@@ -44,8 +44,8 @@ Rload load 0 {1.2/iload}
 
 * STEP CONTROL
 * A 1 us maximum step lets the settled stretches go faster, and the truncation error still
-* sets the steps through start-up. At ss_cold, VIN 3.3 V and 10 uA the figures stay within
-* 0.04 us and 0.03 mV of a 100 ns maximum step.
+* sets the steps through start-up. At ss_cold, VIN 3.3 V, 10 uA and seed 1 the figures stay
+* within 0.04 us and 0.03 mV of a 100 ns maximum step.
 .control
 tran 100n 300u 0 1u
 write static.raw

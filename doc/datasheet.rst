@@ -363,6 +363,19 @@ throughout (under 0.02 uA). The start-up rows hold the time to the band and the 
 this ripple. (Read from ``signoff sim signoff/funnel_sink.toml static --corner tt --at
 vdd=1.8 --at iload=1m`` with the gate, vref_soft, vfb and the window's nodes saved.)
 
+At light load the start-up looks different in two ways, read from the static runs of the
+CI run of b92f3a2 (384 runs over mismatch, with MN's current and VOUT saved):
+
+- At the release VOUT dips below ground before the pass device conducts, by 73.6 to
+  121.7 mV at 10 uA of load, 24.8 to 43.4 mV at 1 mA and under 8 mV at 10 mA. The gate
+  falls from vin at that moment, and its coupling through Cff_g is the likely cause, which
+  was not traced further.
+- At 10 uA of load the jump overshoots the soft-start target enough that MN fires once,
+  with a peak of 1.2 to 80.5 uA, and its gate presets the floor to its clamp. At 1 mA and
+  10 mA MN stays under 0.4 uA.
+
+No row holds either, and neither was seen to disturb the start-up time or peak.
+
 Current limit
 -------------
 

@@ -1029,3 +1029,22 @@ No transistor hold was drawn and fs_hold is unchanged. A restart that meets both
 filter that is pulled up by several uA while the hold follows VOUT, or a shorter time
 constant for the restart alone, and either must be checked against the start-up and VIN
 ramp rows first.
+
+A ramp of the family without a value
+------------------------------------
+
+With the ramps a factor 1.5 apart, the 15 us ramp at tt stopped in the CI run of b92f3a2
+with 'timestep too small' at node ibias, 11.9 us into the run, so vin_ramp_rates has no
+value there and stands open. The same deck run by hand with KLU ends and peaks at 1.2008 V.
+KLU was not put in the vin_ramp bench, because the other 51 ramps of the family were not
+run again with it.
+
+Start-up at light load
+----------------------
+
+Looking over the start-up waveforms of that run showed two things that no row holds. At
+the release VOUT dips below ground before the pass device conducts (73.6 to 121.7 mV at
+10 uA of load), and at 10 uA of load the jump overshoots the soft-start target so that MN
+fires once, with a peak of up to 80.5 uA, which presets the floor to its clamp. At 1 mA and
+10 mA MN stays under 0.4 uA and the dip is under 44 mV. Neither was traced to its cause or
+mended. They are described in the datasheet's section on start-up.
