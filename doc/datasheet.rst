@@ -376,6 +376,12 @@ CI run of b92f3a2 (384 runs over mismatch, with MN's current and VOUT saved):
 
 No row holds either, and neither was seen to disturb the start-up time or peak.
 
+The start-up figures hold into a resistive load (1.2 V / load in the static bench), or into
+any load that draws no current with VOUT at vss. While disabled, VOUT is held at vss by
+fs_softstart's discharge switch only, and an ideal current sink that is on before en pulls
+it below vss. Into such a sink the regulator failed to start at ss_cold, VIN 1.6 V on some
+mismatch samples. No load on the chip can draw current with VOUT below vss.
+
 Current limit
 -------------
 
@@ -415,9 +421,12 @@ revision b92f3a2. Every open row stands in signoff's pending list of the project
   ramps the soft start ends while VIN still holds the loop in dropout. Ramps of 100 us peak
   at 1.2171 V at worst. The 15 us ramp at tt has no value, because ngspice stopped on its
   time step.
-- On removal of a short VOUT recovers through the loop rather than through a new soft
-  start, and peaks at up to 1.3535 V (ff_hot, VIN 3.3 V) with 149.7 mV of overshoot.
-- Start-up from en takes up to 82.0 us (ss_cold, VIN 3.3 V, 10 mA).
+- On removal of a 0.1 Ohm short VOUT recovers through the loop rather than through a new
+  soft start, and peaks at up to 1.3535 V (ff_hot, VIN 3.3 V) with 149.7 mV of overshoot.
+  An overload that leaves VOUT partly up in current limit, near 1.0 V, peaks far higher on
+  its removal than a short does, well above 1.236 V. No row holds that case.
+- Start-up from en into 1.2 V / load takes up to 82.0 us (ss_cold, VIN 3.3 V, 10 mA). Enable
+  and start-up gives the case of an ideal current sink that is on before en.
 - The model's release recovery is within 14.2% of the transistors at tt in the same run.
   The model grid in the model notes, from an earlier revision, found it 17 to 37% slow at
   ss_hot and ff_hot.

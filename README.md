@@ -167,7 +167,7 @@ false operating point, stand in `signoff/pending` with their figures.
 | overshoot, VIN 1.8 V | <= 350 mV | 200.4 mV | ss_hot | step |
 | VOUT, 16 mismatch seeds | 1.164 to 1.236 V | 1.1879 to 1.2139 V | all | static |
 | MN current at rest, 16 seeds | <= 10 nA | 0.074 nA | ff_hot | static |
-| start-up from en, 16 seeds | <= 100 us | 82.0 us | ss_cold, VIN 3.3 V | static |
+| start-up from en into 1.2 V / load, 16 seeds | <= 100 us | 82.0 us | ss_cold, VIN 3.3 V | static |
 | model against transistors | <= 15% | 14.2% | tt | model |
 | mean recovery (stretch) | <= 2 us | 2.47 us, missed | ss_hot | step |
 | DC PSRR at 1 mA (stretch) | >= 40 dB | 60.9 dB | ss_hot | psrr |
@@ -229,7 +229,7 @@ TRTE path, the OTA, the enable logic, the unloaded output and the current limit.
 | current into 1 Ohm, VIN 1.6 and 3.3 V, 16 seeds | 15 to 30 mA | 18.21 to 27.16 mA | limit_op |
 | current into 1 Ohm, VIN 3.3 V | <= 30 mA | 22.87 mA (ff_hot) | limit_op |
 | overshoot on removal of a 0.1 Ohm short | <= 350 mV | 149.7 mV (ff_hot, VIN 3.3 V) | limit_short |
-| VOUT peak on removal of the short | <= 1.236 V | 1.3535 V (ff_hot, VIN 3.3 V), missed | limit_short |
+| VOUT peak on removal of the 0.1 Ohm short | <= 1.236 V | 1.3535 V (ff_hot, VIN 3.3 V), missed | limit_short |
 | recovery to 1% after the short | <= 10 us | 4.81 us (ss_cold, VIN 3.3 V) | limit_short |
 | VOUT peak to peak in limit, short and 40 Ohm | <= 2 mV | under 0.001 mV in the short, 0.061 mV at 40 Ohm | limit_short |
 | pull-up gain of fs_limit | >= 20 | 21.2 (ss_cold) | limit_block |
