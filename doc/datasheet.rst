@@ -377,10 +377,11 @@ CI run of b92f3a2 (384 runs over mismatch, with MN's current and VOUT saved):
 No row holds either, and neither was seen to disturb the start-up time or peak.
 
 The start-up figures hold into a resistive load (1.2 V / load in the static bench), or into
-any load that draws no current with VOUT at vss. While disabled, VOUT is held at vss by
-fs_softstart's discharge switch only, and an ideal current sink that is on before en pulls
-it below vss. Into such a sink the regulator failed to start at ss_cold, VIN 1.6 V on some
-mismatch samples. No load on the chip can draw current with VOUT below vss.
+any load that draws no current with VOUT at vss. While the regulator is disabled,
+fs_softstart's discharge switch holds VOUT at vss, and an ideal current sink that is on
+before en pulls VOUT below vss through that switch and the junctions on vout. Into such a
+sink the regulator failed to start at ss_cold, VIN 1.6 V on some mismatch samples. No load
+on the chip can draw current with VOUT below vss.
 
 Current limit
 -------------
